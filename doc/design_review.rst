@@ -1,0 +1,165 @@
+Design review
+=============
+
+This is the project's table of design-review findings on the plan, with the fix we adopted for each
+and the test or run that covers it. The only block built so far is the capacitor array
+(``cc_cap_array``), as the 4-bit primitive ``cc_cap_array_4b`` and the 10-bit DAC array
+``cc_cap_array_10b``, with its ``cap_ratio`` bench run by ``signoff run signoff/primitives.toml``.
+Where a test is not built yet, the table names the bench or pending row that will carry it. A fault
+that does not fail on its copy is also recorded here as a listed miss.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 8 30 24 20
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Test
+   * - 1
+     - VCM cannot hold the top plate during sampling
+     - serious
+     - Sampling pushes C_DAC x (VIN - previous DAC voltage) into VCM. A 1 uA divider (300 kohm)
+       with 10.8 pF gives 3.2 us against a 2.5 us window and leaves 46 % of a full-scale step at
+       tt (hundreds of LSB, 9 dB lost near fs/2). A stiff divider draws over 10 uA at ff.
+     - A class-AB source follower (about 1 uA) drives VCM. A hold capacitor of at least 1 pF,
+       released with the top plate, is the comparator reference and sees the same VCM error.
+     - not built yet, carried by the ``conversion`` bench on ``sar_adc``
+       (``unbuilt:bench/carry_codes``, with case 2 below)
+   * - 2
+     - Front-end outputs cannot charge the DAC after a multiplexer change
+     - serious
+     - The VPTAT tap (0.55 Mohm) gives 5.9 us with the DAC. Two conversions leave 43 % of the VBE
+       to VPTAT step (0.14 V at -40 degC), tens of degC after the trim. The VBE node (26 kohm) is
+       slew-limited when pulled down at -40 degC.
+     - Sampling lasts while START is high. Front-end conversions sample for 64 us (eight time
+       constants) and keep the second code of each input.
+     - not built yet, carried by the ``readout`` bench at tt (-40 and 85 degC outside CI), with
+       kept codes within 0.5 LSB of the static voltages (``unbuilt:bench/readout``)
+   * - 3
+     - Comparator reference input adds noise outside the budget
+     - serious
+     - On the 300 kohm divider node with about 50 fF, sqrt(kT/C) is 0.3 LSB at 85 degC and
+       1.08 V. With the 0.2 LSB target the total is 0.36 LSB against the 0.3 LSB limit.
+     - The hold capacitor of finding 1 (at least 1 pF, 0.066 LSB), a separate ENOB term.
+     - not built yet, carried by ``linearity`` with the hold capacitor's kT/C and ``noise``
+       (``unbuilt:cell/sar_core``, ``unbuilt:cell/strongarm``)
+   * - 4
+     - Comparator offset does not cancel in mu
+     - moderate
+     - An offset Vos moves mu by Vos (VBE - VPTAT) / (VBE + VPTAT)^2, about 0.12 degC per mV at
+       -40 degC after the trim. With A_VT near 3.9 mV um the worst of 40 samples is near 12 mV,
+       most of the 1.5 degC stretch target.
+     - The VCM divider tap is converted too, and (D_mid - 512) is taken off both codes.
+     - not built yet, carried by the ``frontend`` bench with the offset of each sample, with and
+       without the correction (``unbuilt:cell/bipolar_frontend``)
+   * - 5
+     - Capacitor pitch breaks rule Mn.e
+     - moderate
+     - Metal5 bottom plates 3.8 um wide with long parallel runs need 0.24 um of spacing, not
+       0.21 um. Each boundary between bits fails DRC and the spacing-cut fault has no clean base.
+     - A pitch of 4.04 um, and no same-bit Metal5 shape longer than 10 um (rule Mn.f).
+     - DRC of ``cc_cap_array_4b`` and ``cc_cap_array_10b`` in ``signoff run
+       signoff/primitives.toml``. Both are clean, the 10-bit array at 4.04 um pitch.
+   * - 6
+     - Shrinking the comparator tail lowers the noise
+     - moderate
+     - The noise goes as 4kT gamma / ((gm/I) C_P V_THN). A smaller tail raises gm/I and lowers
+       it, so the fault fails only if ``.noise`` is integrated over a fixed window.
+     - Bandwidth from the integration time of the same run. The tail patch stays, as a listed
+       miss if it passes, and a second patch shrinks the input pair to cut C_P.
+     - not built yet, carried by ``noise`` at tail widths of 1, 1/2 and 1/4 and the S-curve on
+       both patches (``unbuilt:fault/comparator_tail_shrunk``, ``comparator_pair_shrunk``)
+   * - 7
+     - The worst noise corner is ff_hot, not ss_hot
+     - moderate
+     - V_THN is lowest at ff and 85 degC, where the noise in LSB is estimated at 1.45 times that
+       of ss_hot. A 0.2 LSB target set at ss_hot leaves no margin.
+     - The 0.2 LSB design target applies at the worst corner.
+     - not built yet, carried by ``noise`` at all corners (``unbuilt:cell/strongarm``) and the
+       S-curve at the worst one (``unbuilt:bench/trnoise_check``)
+   * - 8
+     - A 200-decision S-curve cannot hold a 20 % tolerance
+     - moderate
+     - A probit fit over 200 decisions has about 12 % standard error on sigma, so about one clean
+       run in ten fails, and ``trnoise`` does not repeat between runs.
+     - At least 1000 decisions, a fixed seed, and a tolerance from the fit's confidence interval.
+     - not built yet, carried by ``unbuilt:bench/trnoise_check``, repeated with 20 seeds outside
+       CI as a score
+   * - 9
+     - The CI budget does not close
+     - moderate
+     - About 100 ngspice runs on extracted netlists, two extractions of the 1024-unit array, and
+       fault runs that extract it again and repeat 40 samples exceed 60 minutes on 2 cores.
+     - The comparator is a separate cell for ``noise`` and its faults. We target 30 minutes on
+       8 cores and measure extraction and conversion times before adding benches.
+     - not built yet, carried by a timed ``signoff run`` of both configurations with faults, also
+       on two cores outside CI, once ``sar_core`` and ``sar_adc`` exist
+   * - 10
+     - The guard-ring check trusts the generator it must catch
+     - moderate
+     - If the list of guarded devices is written where the ring is drawn, a patch that drops the
+       ring call drops the list too, and the check passes with nothing to check.
+     - The guarded devices come from the schematic, and an empty or missing list fails.
+     - not built yet, carried by ``unbuilt:check/guard_rings`` and ``guard_ring_removed``
+       (generator patch, ring deleted from a GDS copy, missing schematic)
+
+Second review
+-------------
+
+A later reading of the plan filed the five cases below, with nothing simulated. All five apply to
+the plan as written and concern parts that are not built yet, so each rule is stated here for the
+change that builds the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 36 22
+
+   * - No.
+     - Case
+     - Rule and test
+     - Pending row
+   * - 1
+     - The one-hot sequencer has no reset or recovery. At power-up no bit or two bits can be set,
+       or START can rise in cycle 8 and add a second token. With START taken only in idle, no
+       conversion starts, or two trials run at once and EOC comes with a wrong code.
+     - A sampled rising edge of START clears EOC and all sequencer bits and loads cycle 0 from
+       any state. The test starts from no bit set, from two bits set, and with a START edge in
+       mid-conversion.
+     - ``unbuilt:cell/sar_logic``
+   * - 2
+     - The ``conversion`` order (0, centre of code 511, VDD, centre of code 512) has no full-scale
+       step. Each is about VDD/2 (6.5 pC at 1.2 V, not 13 pC), and VDD saturates at 1023, so a
+       0.8 LSB settling error shows as about 0.4 LSB and passes.
+     - Add conversions of 0, the centre of code 1022 and then the centre of code 1, and check
+       their codes. Report the top-plate error from VDD/2 at each sampling edge as a project row
+       with a 20 mV limit.
+     - ``unbuilt:bench/carry_codes``
+   * - 3
+     - The ``trnoise`` check is sized from the ``.noise`` figure it should check. An
+       operating-point error in ``.noise`` (0.2 LSB reported, 0.4 LSB true) repeats in the
+       S-curve, because an ngspice transient adds no device noise by itself.
+     - One ``trnoise`` current source across each comparator transistor, sized from the noise
+       density of that device along the transient and not from ``.noise``. The S-curve sigma is
+       compared with ``noise_lsb``.
+     - ``unbuilt:bench/trnoise_check``
+   * - 4
+     - The PTAT core has a stable zero-current state, but benches start from a solved operating
+       point (perhaps with a nodeset). A start-up device too weak at ss_cold passes all rows, and
+       the radio can then wake up with the core off.
+     - A transient at each corner ramps VDD from 0 V, fast and slow, with all nodes discharged
+       and no nodeset. VBE and VPTAT must reach their static values.
+     - ``unbuilt:cell/bipolar_frontend``
+   * - 5
+     - The front end converts the VCM divider tap, but the divider is inside ``sar_core`` and
+       ``sar_adc`` (VIN, CLK, START, D[9:0], EOC, VDD, VSS) has no pin for it. Both cells pass
+       alone and ``readout`` fails. A 12 mV offset left in costs about 1.4 degC at -40 degC.
+     - A VCM tap output ``VCMT`` on ``sar_core`` and ``sar_adc`` and a matching input on
+       ``bipolar_frontend``, in the schematics, LEF and Verilog views, before layout (see
+       ``doc/pins.rst``).
+     - ``unbuilt:cell/sar_adc``, ``unbuilt:cell/bipolar_frontend``

@@ -1,0 +1,1 @@
+"""Bench commands that signoff runs on extracted netlists."""

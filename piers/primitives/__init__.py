@@ -1,0 +1,1 @@
+"""Analog primitives built from the SG13G2 templates."""

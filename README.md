@@ -1,0 +1,56 @@
+# Piers
+
+Piers is a Python library of laygo2 templates and grids for IHP SG13G2, and the analog blocks built from it.
+The first release is a 10-bit charge-redistribution SAR ADC and the bipolar temperature front end that it
+converts for the temperature-compensated PLL of a duty-cycled NB-IoT radio. A programmable delay unit and an
+HBT bandgap follow in a later phase.
+
+## Set-up
+
+Two commands do all set-up on a fresh machine, from the repository root:
+
+```sh
+make          # builds every layout, netlist and view into build/
+make check    # unit tests, make, signoff run on every configuration, then prints signoff/pending
+```
+
+`.ci/run` is what CI runs. It makes a virtual environment with the system's site packages (for the
+`klayout` module), installs the package and its test extras, installs any Debian package that is missing,
+and calls `make check`. It needs `PDK_ROOT` with `ihp-sg13g2` under it (default `/opt/pdk`).
+
+## Tools
+
+The project needs these tools on `PATH`: `signoff`, `ngspice`, `magic`, `netgen` and `klayout`, and the
+IHP SG13G2 kit under `PDK_ROOT`.
+
+`signoff` is the project's sign-off. It runs the kit's DRC, Magic and Netgen LVS, extraction and the
+benches of each configuration in `signoff/`, and its last line is the verdict. Only `SIGNOFF PASS` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which `make check`
+prints.
+
+The specification's limits and the locked pending list are copied from the lock with
+`rsync -rl --exclude pending ../shared/lock/ .` (also `make lock`). CI does not copy them, because
+`signoff run` compares the project's copies with the lock itself.
+
+## laygo2
+
+Generators use laygo2 0.6.9 for templates, grids, placement and routing. Its PyPI package declares no
+dependencies, so `numpy`, `pyyaml` and `matplotlib` are listed in `pyproject.toml`.
+
+laygo2's own GDS export is not used. It ignores the database unit (1000 nm came out as 1000 um), writes
+instances as empty references without their transforms or arrays, puts pin labels on layer 0/0, and keeps
+one global library, so a second export in the same process fails. Piers writes every laygo2 `Design`
+through `klayout.db` instead (`piers/tech/gds.py`), in nm on the kit's layers, copying the static PCell
+and via cells in by name.
+
+## Layout
+
+| Folder | Contents |
+| --- | --- |
+| `piers/tech` | SG13G2 layer table (read from the kit), manufacturing grid, PCell bridge, via cells, laygo2 grids and templates, GDS writer |
+| `piers/primitives` | primitive generators (`cc_cap_array`) |
+| `piers/bench` | bench commands that signoff runs on extracted netlists |
+| `netlists/` | schematics, one SPICE subcircuit a cell, written apart from the generators |
+| `signoff/` | configurations, the locked limits and `pending` |
+| `doc/` | design notes, cell table, design-review table, flow times |
+| `tests/` | unit tests |

@@ -28,9 +28,9 @@ Findings
        with 10.8 pF gives 3.2 us against a 2.5 us window and leaves 46 % of a full-scale step at
        tt (hundreds of LSB, 9 dB lost near fs/2). A stiff divider draws over 10 uA at ff.
      - A class-AB source follower (about 1 uA) drives VCM. A hold capacitor of at least 1 pF,
-       released with the top plate, is the comparator reference and sees the same VCM error.
+       released with the top plate, is the comparator reference, so VCM errors reach both inputs.
      - not built yet, carried by the ``conversion`` bench on ``sar_adc``
-       (``unbuilt:bench/carry_codes``, with case 2 below)
+       (``unbuilt:bench/carry_codes``, with case 2 of the second review)
    * - 2
      - Front-end outputs cannot charge the DAC after a multiplexer change
      - serious
@@ -64,8 +64,9 @@ Findings
      - Metal5 bottom plates 3.8 um wide with long parallel runs need 0.24 um of spacing, not
        0.21 um. Each boundary between bits fails DRC and the spacing-cut fault has no clean base.
      - A pitch of 4.04 um, and no same-bit Metal5 shape longer than 10 um (rule Mn.f).
-     - DRC of ``cc_cap_array_4b`` and ``cc_cap_array_10b`` in ``signoff run
-       signoff/primitives.toml``. Both are clean, the 10-bit array at 4.04 um pitch.
+     - DRC of ``cc_cap_array_4b`` and ``cc_cap_array_10b`` in
+       ``signoff run signoff/primitives.toml`` at commit 27e60bc. Both are clean, the 10-bit array
+       at 4.04 um pitch.
    * - 6
      - Shrinking the comparator tail lowers the noise
      - moderate
@@ -73,8 +74,8 @@ Findings
        it, so the fault fails only if ``.noise`` is integrated over a fixed window.
      - Bandwidth from the integration time of the same run. The tail patch stays, as a listed
        miss if it passes, and a second patch shrinks the input pair to cut C_P.
-     - not built yet, carried by ``noise`` at tail widths of 1, 1/2 and 1/4 and the S-curve on
-       both patches (``unbuilt:fault/comparator_tail_shrunk``, ``comparator_pair_shrunk``)
+     - not built yet, carried by ``noise`` at tail widths 1, 1/2 and 1/4 and the S-curve on both
+       patches (``unbuilt:fault/comparator_tail_shrunk``, ``unbuilt:fault/comparator_pair_shrunk``)
    * - 7
      - The worst noise corner is ff_hot, not ss_hot
      - moderate
@@ -89,8 +90,7 @@ Findings
      - A probit fit over 200 decisions has about 12 % standard error on sigma, so about one clean
        run in ten fails, and ``trnoise`` does not repeat between runs.
      - At least 1000 decisions, a fixed seed, and a tolerance from the fit's confidence interval.
-     - not built yet, carried by ``unbuilt:bench/trnoise_check``, repeated with 20 seeds outside
-       CI as a score
+     - not built yet, carried by ``unbuilt:bench/trnoise_check`` (20 seeds outside CI, as a score)
    * - 9
      - The CI budget does not close
      - moderate
@@ -106,8 +106,8 @@ Findings
      - If the list of guarded devices is written where the ring is drawn, a patch that drops the
        ring call drops the list too, and the check passes with nothing to check.
      - The guarded devices come from the schematic, and an empty or missing list fails.
-     - not built yet, carried by ``unbuilt:check/guard_rings`` and ``guard_ring_removed``
-       (generator patch, ring deleted from a GDS copy, missing schematic)
+     - not built yet, carried by ``unbuilt:check/guard_rings`` and
+       ``unbuilt:fault/guard_ring_removed`` (generator patch, GDS deletion, missing schematic)
 
 Second review
 -------------
@@ -125,33 +125,32 @@ change that builds the part.
      - Rule and test
      - Pending row
    * - 1
-     - The one-hot sequencer has no reset or recovery. At power-up no bit or two bits can be set,
-       or START can rise in cycle 8 and add a second token. With START taken only in idle, no
-       conversion starts, or two trials run at once and EOC comes with a wrong code.
+     - The one-hot sequencer has no reset or defined recovery. At power-up no bit or two bits can
+       be set, or START can rise mid-conversion (in cycle 8, say) and add a second token. With
+       START taken only in idle, no conversion starts, or two trials run at once and EOC comes
+       with a wrong code.
      - A sampled rising edge of START clears EOC and all sequencer bits and loads cycle 0 from
-       any state. The test starts from no bit set, from two bits set, and with a START edge in
-       mid-conversion.
+       any state. Tested from no bit set, two bits set, and a START edge in mid-conversion.
      - ``unbuilt:cell/sar_logic``
    * - 2
      - The ``conversion`` order (0, centre of code 511, VDD, centre of code 512) has no full-scale
-       step. Each is about VDD/2 (6.5 pC at 1.2 V, not 13 pC), and VDD saturates at 1023, so a
-       0.8 LSB settling error shows as about 0.4 LSB and passes.
-     - Add conversions of 0, the centre of code 1022 and then the centre of code 1, and check
-       their codes. Report the top-plate error from VDD/2 at each sampling edge as a project row
-       with a 20 mV limit.
+       step. Each is about VDD/2 (6.5 pC at 1.2 V, not the 13 pC the VCM buffer must handle), and
+       VDD saturates at 1023, so a 0.8 LSB settling error shows as about 0.4 LSB and passes.
+     - Add conversions of 0, the centre of code 1022 and then the centre of code 1, and check their
+       codes. Report the top-plate error from VDD/2 at each sampling edge as a project row (20 mV).
      - ``unbuilt:bench/carry_codes``
    * - 3
      - The ``trnoise`` check is sized from the ``.noise`` figure it should check. An
        operating-point error in ``.noise`` (0.2 LSB reported, 0.4 LSB true) repeats in the
        S-curve, because an ngspice transient adds no device noise by itself.
-     - One ``trnoise`` current source across each comparator transistor, sized from the noise
-       density of that device along the transient and not from ``.noise``. The S-curve sigma is
-       compared with ``noise_lsb``.
+     - One ``trnoise`` current source across each comparator transistor, sized from its noise
+       density along the transient, not from ``.noise``. The S-curve sigma is compared with
+       ``noise_lsb``.
      - ``unbuilt:bench/trnoise_check``
    * - 4
-     - The PTAT core has a stable zero-current state, but benches start from a solved operating
-       point (perhaps with a nodeset). A start-up device too weak at ss_cold passes all rows, and
-       the radio can then wake up with the core off.
+     - No bench starts the front end from zero current, a stable state of the PTAT core. Benches
+       start from a solved operating point (perhaps with a nodeset), so a start-up device too weak
+       at ss_cold passes all rows, and the duty-cycled radio can wake up with the core off.
      - A transient at each corner ramps VDD from 0 V, fast and slow, with all nodes discharged
        and no nodeset. VBE and VPTAT must reach their static values.
      - ``unbuilt:cell/bipolar_frontend``
@@ -160,6 +159,26 @@ change that builds the part.
        ``sar_adc`` (VIN, CLK, START, D[9:0], EOC, VDD, VSS) has no pin for it. Both cells pass
        alone and ``readout`` fails. A 12 mV offset left in costs about 1.4 degC at -40 degC.
      - A VCM tap output ``VCMT`` on ``sar_core`` and ``sar_adc`` and a matching input on
-       ``bipolar_frontend``, in the schematics, LEF and Verilog views, before layout (see
-       ``doc/pins.rst``).
+       ``bipolar_frontend``, in schematics, LEF and Verilog views before layout (``doc/pins.rst``).
      - ``unbuilt:cell/sar_adc``, ``unbuilt:cell/bipolar_frontend``
+
+Found while building
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 36 22
+
+   * - No.
+     - Case
+     - Fix
+     - Test
+   * - 1
+     - Bit lines under the array are seen by the TOP sheet wherever they cross a gap between
+       Metal5 plates. The coupling follows the length of the line, not the unit count of its bank,
+       and the outer units had less sheet over their skirts than the inner ones. A working-tree
+       variant (not committed) gave 0.053 units of ratio error on B9 and 0.012 units on B0.
+     - Bit lines on Metal3 under a Metal4 VSS mesh that covers every gap, and a TOP sheet that
+       reaches over the skirts of the outer units (``doc/cc_cap_array.rst``).
+     - ``cap_ratio`` and ``cap_ratio_10b`` rows (0.008 units) in
+       ``signoff run signoff/primitives.toml``, 0.00037 units at worst at commit 27e60bc

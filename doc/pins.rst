@@ -1,0 +1,116 @@
+Pins
+====
+
+The ADC is handed over as ``sar_adc``, which contains ``sar_core`` and the SAR logic. The VCM
+divider sits in ``sar_core``, and its tap is brought out as ``VCMT`` on both cells, because the
+front end converts it for the offset correction. ``VCMT`` must appear in the schematics, LEF and
+Verilog views of ``sar_core``, ``sar_adc`` and ``bipolar_frontend`` before their layouts are drawn.
+
+sar_adc
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 74
+
+   * - Pin
+     - Direction
+     - Description
+   * - VIN
+     - input
+     - Analog input, 0 to VDD.
+   * - CLK
+     - input
+     - Clock, 1.6 MHz.
+   * - START
+     - input
+     - Conversion request, sampled on the rising edge of CLK. Sampling lasts while START is high.
+       A sampled rising edge restarts the sequencer from any state.
+   * - D[9:0]
+     - output
+     - Code, valid while EOC is high.
+   * - EOC
+     - output
+     - End of conversion.
+   * - VCMT
+     - output, analog
+     - VCM divider tap (VDD/2) for the offset-correction conversion of the front end.
+   * - VDD
+     - supply
+     - 1.2 V, also the DAC reference.
+   * - VSS
+     - ground
+     -
+
+The tap belongs to the divider that biases the VCM buffer, and the offset correction relies on
+its ratio. ``VCMT`` must therefore not be loaded by more than the multiplexer switch of the front
+end, to avoid shifting VCM and the correction with it.
+
+sar_core
+--------
+
+``sar_core`` has the bit controls, the sampling controls, the comparator clock and the comparator
+outputs as ports. Their names are fixed by the issue that builds the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Pin
+     - Direction
+     - Description
+   * - bit controls
+     - input
+     - Three-way switch of each bit (VIN, VDD, VSS).
+   * - sampling controls
+     - input
+     - Non-overlapping edges of the sampling switches (top plate and hold capacitor to VCM,
+       bottom plates to VIN).
+   * - comparator clock
+     - input
+     - Clock of the StrongARM latch.
+   * - comparator outputs
+     - output
+     - Decision of the comparator.
+   * - VIN
+     - input
+     - Analog input, 0 to VDD.
+   * - VCMT
+     - output, analog
+     - VCM divider tap (VDD/2), as on ``sar_adc``.
+   * - VDD
+     - supply
+     - 1.2 V, also the DAC reference.
+   * - VSS
+     - ground
+     -
+
+bipolar_frontend
+----------------
+
+VBE and VPTAT are internal to ``bipolar_frontend``. Its multiplexer places VBE, VPTAT or the
+``VCMT`` input on the output that drives VIN of ``sar_adc``. The names of the output and of the
+selection inputs, and the selection code, are fixed by the issue that builds the cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Pin
+     - Direction
+     - Description
+   * - multiplexer output
+     - output, analog
+     - VBE, VPTAT or VCMT, to VIN of ``sar_adc``.
+   * - selection inputs
+     - input
+     - Choose VBE, VPTAT or VCMT.
+   * - VCMT
+     - input, analog
+     - VCM divider tap from ``sar_adc``.
+   * - VDD
+     - supply
+     - 1.2 V.
+   * - VSS
+     - ground
+     -

@@ -74,3 +74,15 @@ def test_four_bit_layout(tmp_path, tech):
 def test_pitch_follows_unit():
     _, facts = cc_cap_array(bits=4, unit_um=3.0)
     assert facts["pitch"] == 3000 + 1200 + 240
+
+
+def test_without_ring(tmp_path, tech):
+    design, facts = cc_cap_array(bits=2, dummy_ring=False, name="bare")
+    gds.write(design, tmp_path / "bare.gds", sources=tech.sources)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "bare.gds"))
+    top = layout.cell("bare")
+    units = [instance for instance in top.each_inst() if layout.cell(instance.cell_index).name.startswith("cmim")]
+    assert len(units) == 4
+    index = layout.find_layer(50, 25)
+    assert {shape.text_string for shape in top.shapes(index).each() if shape.is_text()} == {"VSS"}

@@ -2,7 +2,7 @@ import klayout.db as db
 import numpy as np
 import pytest
 from laygo2.object.database import Design
-from laygo2.object.physical import Instance, Pin, Rect
+from laygo2.object.physical import Instance, Path, Pin, Rect
 
 from piers.tech import gds
 from piers.tech.gds import WriterError
@@ -155,3 +155,10 @@ def test_nameless_design(tmp_path):
     design = Design(name="")
     with pytest.raises(WriterError, match="no name"):
         gds.write(design, tmp_path / "x.gds")
+
+
+def test_path_not_dropped(tmp_path):
+    design = Design(name="pathed")
+    design.append(Path(xy=np.array([[0, 0], [1000, 0]]), layer=["Metal1", "drawing"], width=200))
+    with pytest.raises(WriterError, match="paths are not written"):
+        write(design, tmp_path)

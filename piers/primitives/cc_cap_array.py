@@ -1,6 +1,5 @@
 """Binary common-centroid array of cap_cmim units with a ring of dummy units tied to VSS."""
 
-import math
 
 import numpy as np
 from laygo2.object.database import Design

@@ -88,6 +88,9 @@ def write(design, path, sources=(), top=None):
     name = top or design.name
     if not name:
         raise WriterError("the design has no name")
+    for kind in ("paths", "virtual_instances"):
+        if getattr(design, kind, None):
+            raise WriterError(f"{name}: {kind} are not written; draw them as rects or instances")
     cell = layout.create_cell(name)
 
     for key, rect in design.rects.items():

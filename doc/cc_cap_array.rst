@@ -84,6 +84,12 @@ a 99 % chance that all 40 samples stay inside the limit, each sample may reach 3
 0.01), which is 0.45 LSB. That leaves 0.05 LSB for the systematic part, so b = 0.05 / 6 = 0.008 units.
 Both arrays are held to 0.008 units.
 
+A fault of the project's own, ``msb_unit_removed_array``, leaves one B9 unit out of the 10-bit array in
+the layout and in the schematic (``tests/faults/cap_array_msb_unit_removed.patch``). By hand, B9 then
+reads 511 x 1024 / 1023 - 512 = -0.5005 units, and ``cap_ratio_10b`` must fail on that copy. This
+fault does not replace the specification's ``msb_unit_removed`` fault, which must fail the DNL row once
+``sar_core`` and the ``linearity`` bench exist.
+
 The unit capacitance is checked by hand at tt. The kit's densities give 1.5 fF/um2 x 6.76 um2 +
 0.04 fF/um x 10.4 um = 10.556 fF, and the ``unit_cap`` row holds the extracted mean unit to 5 % of that.
 

@@ -1,7 +1,7 @@
 Flow times
 ==========
 
-Wall times on the 8-core development machine, at commit 27e60bc, in a clean clone with the virtual
+Wall times on the 8-core development machine, at commit 5378862, in a clean clone with the virtual
 environment of ``.ci/run`` on ``PATH``.
 
 .. list-table::
@@ -12,23 +12,24 @@ environment of ``.ci/run`` on ``PATH``.
      - Time
    * - build both arrays
      - ``make`` (from an empty ``build/``)
-     - 5.8 s
+     - 8.2 s
    * - unit tests
-     - ``python -m pytest -q tests`` (91 tests)
-     - 2.6 s
+     - ``python -m pytest -q tests`` (93 tests)
+     - 2.1 s
    * - extraction of the 10-bit array
      - ``signoff extract signoff/primitives.toml cc_cap_array_10b``
-     - 1.6 s
+     - 2.1 s
    * - primitives sign-off
-     - ``signoff run signoff/primitives.toml`` (DRC, LVS, extraction and 10 bench runs)
-     - 13.5 s
+     - ``signoff run signoff/primitives.toml`` (DRC, LVS, extraction, 10 bench runs and one fault)
+     - 26.2 s
    * - ADC sign-off
      - ``signoff run signoff/sar_adc.toml`` (nothing drawn yet)
-     - 0.9 s
+     - 0.8 s
    * - whole CI
      - ``bash .ci/run`` with an empty ``HOME``
-     - 42 s
+     - 56 s
 
-The 1024-unit array extracts in under 2 s with wiring capacitance only (``parasitics = "c"``, the
-default). Its DRC takes most of the primitives run. The plan's budget for extraction and conversion runs
-still holds open, because neither ``sar_core`` nor a transistor-level conversion exists yet.
+The 1024-unit array extracts in about 2 s with wiring capacitance only (``parasitics = "c"``, the
+default). DRC and the fault, which rebuilds and extracts the 10-bit array on a copy, take most of the
+primitives run. The plan's budget for extraction and conversion runs stays open, because neither
+``sar_core`` nor a transistor-level conversion exists yet.

@@ -86,3 +86,9 @@ def test_without_ring(tmp_path, tech):
     assert len(units) == 4
     index = layout.find_layer(50, 25)
     assert {shape.text_string for shape in top.shapes(index).each() if shape.is_text()} == {"VSS"}
+
+
+def test_smallest_legal_unit():
+    # 1.145 um gives 1.311 um2, just inside MIM.f
+    _, facts = cc_cap_array(bits=1, unit_um=1.145)
+    assert facts["unit"] == 1145

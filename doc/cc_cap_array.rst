@@ -127,6 +127,7 @@ From ``signoff run signoff/primitives.toml`` at commit 27e60bc (``build/signoff/
      - below 1e-10
 
 Magic gives every unit the same 0.399 fF of wiring between its bottom plate and TOP, and 96.5 fF lies
-between TOP and VSS in the 10-bit array. The residual error of B9 and B8 is below 1e-6 of the bank
+between TOP and VSS in the 10-bit array (the same figures at commit 44477d9, in
+``build/signoff/primitives/netlists/cc_cap_array_10b.spice`` of ``bash .ci/run``). The residual error of B9 and B8 is below 1e-6 of the bank
 capacitance. Its source was not traced. Layout areas are 954 um2 (4-bit) and 21,608 um2 (10-bit). DRC,
 LVS and extraction of both arrays are clean in the same run.

@@ -33,13 +33,13 @@ These cells are referenced by the laygo2 cells and are not signed off alone.
    * - Cell
      - Source
      - Drawn with
-   * - ``cmim_l2u6_w2u6_at600_600``
+   * - ``cmim_l2p6u_w2p6u_at600_600``
      - kit PCell ``cmim`` through ``piers/tech/pcell.py``, moved so that its Metal5 corner is the origin
      - ``klayout.db`` (static copy of the PCell)
-   * - ``..._no_TopMetal1_Vmim``
+   * - ``cmim_l2p6u_w2p6u_at600_600_no_TopMetal1_Vmim``
      - the same unit without its TopMetal1 plate and Vmim, for the dummy ring
      - ``klayout.db``
-   * - ``via1`` to ``via4``, ``topvia1``, ``vmim``
+   * - ``via2`` to ``via4``, ``topvia1``, ``vmim``
      - ``piers/tech/vias.py``
      - ``klayout.db``
 

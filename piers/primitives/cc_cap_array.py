@@ -1,6 +1,5 @@
 """Binary common-centroid array of cap_cmim units with a ring of dummy units tied to VSS."""
 
-
 import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.grid import CircularMapping as CM

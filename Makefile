@@ -1,20 +1,35 @@
-PYTHON ?= python3
+BASE_PYTHON ?= python3
+VENV := .venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python
+INSTALLED := $(VENV)/installed
 BUILD := build
-CELLS := cc_cap_array_4b cc_cap_array_10b
-LAYOUTS := $(CELLS:%=$(BUILD)/gds/%.gds)
+LAYOUTS := $(BUILD)/gds/built
 SOURCES := $(shell find piers -name '*.py')
 CONFIGS := signoff/primitives.toml signoff/sar_adc.toml
+
+# Bench commands under signoff call python3, which must be the environment's.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all layouts check test signoff pending lock clean
 
 all: layouts
 
+# PYTHON ENVIRONMENT
+# The system's site packages carry the klayout module. An empty HOME leaves pip no cache folder, so it uses none.
+$(INSTALLED): pyproject.toml
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install -q -e ".[test]" </dev/null
+	touch $@
+
 layouts: $(LAYOUTS)
 
-$(BUILD)/gds/%.gds: $(SOURCES)
-	$(PYTHON) -m piers.build $(BUILD)/gds $*
+# piers/build.py names every cell
+$(LAYOUTS): $(SOURCES) $(INSTALLED)
+	$(PYTHON) -m piers.build $(BUILD)/gds
+	touch $@
 
-test:
+test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs and the pending list is printed even when one fails.

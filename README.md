@@ -7,16 +7,22 @@ HBT bandgap follow in a later phase.
 
 ## Set-up
 
-Two commands do all set-up on a fresh machine, from the repository root:
+Two commands do all set-up on a fresh machine, from the repository root, with nothing run before them:
 
 ```sh
 make          # builds every layout, netlist and view into build/
 make check    # unit tests, make, signoff run on every configuration, then prints signoff/pending
 ```
 
-`.ci/run` is what CI runs. It makes a virtual environment with the system's site packages (for the
-`klayout` module), installs the package and its test extras, installs any Debian package that is missing,
-and calls `make check`. It needs `PDK_ROOT` with `ihp-sg13g2` under it (default `/opt/pdk`).
+The first `make` creates the virtual environment `.venv` with the system's site packages (for the
+`klayout` module) and installs the package with its test extras into it. It does so again whenever
+`pyproject.toml` is newer than the environment. Every Python step of the Makefile, and every bench
+command that `signoff` starts, runs in that environment. `PDK_ROOT` must hold `ihp-sg13g2` (default
+`/opt/pdk`).
+
+`.ci/run` is what CI runs. It installs the Debian packages that the machine lacks (`make`, `patch`,
+`python3-venv`), stops with a message when a sign-off tool is missing, and then runs `make` and
+`make check`, as above.
 
 ## Tools
 

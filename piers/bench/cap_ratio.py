@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from piers.primitives.banks import bank_names, unit_counts
+
 FREQUENCY = 1e6
 MIM_AREA_DENSITY = 1.5  # fF/um2, the kit's cap_cmim
 MIM_PERIMETER_DENSITY = 0.04  # fF/um
@@ -18,16 +20,6 @@ VALUE = re.compile(r"^\s*c_(b\d+|bt)\s*=\s*(\S+)\s*$", re.I)
 
 class BenchError(RuntimeError):
     """The bench cannot give a figure."""
-
-
-def bank_names(bits):
-    return [f"B{k}" for k in range(bits - 1, -1, -1)] + ["BT"]
-
-
-def unit_counts(bits):
-    counts = {f"B{k}": 2 ** k for k in range(bits)}
-    counts["BT"] = 1
-    return counts
 
 
 def hand_unit_capacitance(width_um, length_um):

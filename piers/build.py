@@ -1,6 +1,7 @@
 """Build every layout of Piers into a folder: python -m piers.build build/gds [CELL ...]."""
 
 import argparse
+import functools
 import sys
 from pathlib import Path
 
@@ -8,10 +9,23 @@ from piers import tech as sg13
 from piers.primitives.cc_cap_array import cc_cap_array
 from piers.tech import gds
 
-CELLS = {
-    "cc_cap_array_4b": lambda: cc_cap_array(bits=4, name="cc_cap_array_4b"),
-    "cc_cap_array_10b": lambda: cc_cap_array(bits=10, name="cc_cap_array_10b"),
+ARRAYS = {
+    "cc_cap_array_4b": {"bits": 4},
+    "cc_cap_array_10b": {"bits": 10},
+    # size sweep of the generator, signed off with the primitives
+    "cc_cap_array_3b_u2p0": {"bits": 3, "unit_um": 2.0},
+    "cc_cap_array_5b_u1p6": {"bits": 5, "unit_um": 1.6},
+    "cc_cap_array_5b_u1p145": {"bits": 5, "unit_um": 1.145},
+    "cc_cap_array_4b_u1p31": {"bits": 4, "unit_um": 1.31},
+    "cc_cap_array_6b_u3p0": {"bits": 6, "unit_um": 3.0},
+    "cc_cap_array_7b_u2p6": {"bits": 7, "unit_um": 2.6},
+    "cc_cap_array_8b_u4p5": {"bits": 8, "unit_um": 4.5},
+    "cc_cap_array_2b_u8p8": {"bits": 2, "unit_um": 8.8},
+    "cc_cap_array_1b_u1p145": {"bits": 1, "unit_um": 1.145},
+    "cc_cap_array_4b_bare": {"bits": 4, "dummy_ring": False},
 }
+
+CELLS = {name: functools.partial(cc_cap_array, name=name, **params) for name, params in ARRAYS.items()}
 
 
 def build(cell, folder):

@@ -1,9 +1,16 @@
+import tomllib
+from pathlib import Path
+
 import klayout.db as db
 import numpy as np
 import pytest
 
-from piers.primitives.cc_cap_array import ArrayError, cc_cap_array, placement, unit_counts
-from piers.tech import gds
+from piers.build import ARRAYS
+from piers.primitives.cc_cap_array import (DUMMY_MIM_MIN, MIM_VMIM_ENCLOSURE, TM1_VMIM_ENCLOSURE, ArrayError,
+                                           _cut_centres, cc_cap_array, placement, unit_counts)
+from piers.tech import gds, layer
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 @pytest.mark.parametrize("bits", [0, 11, -1, 2.0, True, "4"])
@@ -92,3 +99,73 @@ def test_smallest_legal_unit():
     # 1.145 um gives 1.311 um2, just inside MIM.f
     _, facts = cc_cap_array(bits=1, unit_um=1.145)
     assert facts["unit"] == 1145
+
+
+def test_largest_unit():
+    _, facts = cc_cap_array(bits=2, unit_um=8.8)
+    assert facts["pitch"] == 8800 + 1200 + 240
+    with pytest.raises(ArrayError, match="wider than 10 um, which M5.f spaces 0.6 um apart"):
+        cc_cap_array(bits=2, unit_um=8.805)
+
+
+@pytest.mark.parametrize("unit_um, grow", [(2.235, 5), (2.24, 0), (2.6, 0), (1.145, 1095)])
+def test_dummies_grow_outward_below_the_limit(unit_um, grow):
+    assert DUMMY_MIM_MIN == 2240
+    _, facts = cc_cap_array(bits=2, unit_um=unit_um)
+    assert facts["dummy_grow"] == grow
+    assert facts["pitch"] == facts["unit"] + 1200 + 240
+
+
+def test_bare_array_does_not_grow():
+    _, facts = cc_cap_array(bits=2, unit_um=1.145, dummy_ring=False)
+    assert facts["dummy_grow"] == 0
+
+
+@pytest.mark.parametrize("unit_um, stacks", [(1.305, 1), (1.31, 2), (2.6, 2)])
+def test_via_stacks_follow_the_plate(unit_um, stacks):
+    _, facts = cc_cap_array(bits=2, unit_um=unit_um)
+    assert facts["via_stacks"] == stacks
+
+
+@pytest.mark.parametrize("low, high, side, centres", [
+    (0, 1135, 0, []),  # one cut needs 0.36 + 0.42 + 0.36 um
+    (0, 1140, 0, [570]),
+    (0, 1145, 0, [570]),  # odd slack stays on the 5 nm grid
+    (0, 3000, 0, [870, 2130]),
+    (0, 3000, -1, [570, 1830]),
+    (0, 3000, 1, [2430, 1170]),
+    (1000, 3395, 0, [2195]),  # one grid step short of a second cut
+    (1000, 3400, 0, [1570, 2830]),
+])
+def test_cut_centres(low, high, side, centres):
+    assert _cut_centres(low, high, side) == centres
+
+
+def _region(layout, cell, name):
+    index = layout.find_layer(*layer(name))
+    assert index is not None, f"{name} missing"
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+@pytest.mark.parametrize("bits, unit_um", [(1, 1.145), (3, 1.6), (3, 2.0), (2, 2.235), (2, 2.24), (4, 2.6), (2, 4.5)])
+def test_every_mim_holds_a_vmim(tmp_path, tech, bits, unit_um):
+    """Each MIM, active or dummy, holds a Vmim with MIM.d and TV1.d enclosures, which the kit's deck does not check for Vmim."""
+    design, facts = cc_cap_array(bits=bits, unit_um=unit_um, name="vmim_test")
+    gds.write(design, tmp_path / "vmim_test.gds", sources=tech.sources)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "vmim_test.gds"))
+    top = layout.cell("vmim_test")
+    mim, vmim, metal = (_region(layout, top, name) for name in ("MIM", "Vmim", "TopMetal1"))
+    assert mim.count() == (facts["columns"] + 2) * (facts["rows"] + 2)
+    enclosed = vmim.inside(mim.sized(-MIM_VMIM_ENCLOSURE))
+    assert mim.not_interacting(enclosed).is_empty()
+    assert (vmim.sized(MIM_VMIM_ENCLOSURE) - mim).is_empty()
+    assert (vmim.sized(TM1_VMIM_ENCLOSURE) - metal).is_empty()
+
+
+def test_sweep_is_signed_off():
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    cells = {cell["name"] for cell in config["cell"]}
+    assert cells == set(ARRAYS)
+    for cell in config["cell"]:
+        assert (ROOT / cell["schematic"]).is_file(), cell["name"]

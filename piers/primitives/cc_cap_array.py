@@ -8,29 +8,38 @@ from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
 from laygo2.object.physical import Pin, Rect
 
 from piers import tech as sg13
+from piers.primitives.banks import bank_names, unit_counts
 
 MAX_BITS = 10
 MIM_WIDTH_MIN = 1140  # MIM.a
 MIM_AREA_MIN = 1.3  # um2, MIM.f
 METAL5_SKIRT = 600  # MIM.c
-PLATE_SPACE = 240  # Mn.e between wide Metal5 plates
+PLATE_SPACE = 240  # M5.e between wide Metal5 plates
+PLATE_WIDEST = 10000  # M5.f asks 0.6 um between plates wider than this
 TM1_SPACE = 1640  # TM1.b
 SHEET_OVERHANG = 840  # TOP sheet past the outer MIM edges: the Metal5 skirt and the plate space
-VMIM_OFFSETS = (460, 1720)  # the PCell's Vmim cuts from the MIM corner, 420 nm square
 VMIM_SIZE = 420
-VMIM_COVER = 100
+VMIM_PITCH = 1260  # as the PCell draws them
+MIM_VMIM_ENCLOSURE = 360  # MIM.d, held for Vmim as for TopVia1
+TM1_VMIM_ENCLOSURE = 420  # TV1.d, held for Vmim as for TopVia1
+# The dummy TopMetal1 ring starts this far inside a dummy MIM, so a dummy grows outward to this size
+# when the unit is too small to hold a Vmim under the ring.
+RING_INTO_DUMMY = SHEET_OVERHANG + TM1_SPACE - 2 * METAL5_SKIRT - PLATE_SPACE
+DUMMY_MIM_MIN = RING_INTO_DUMMY + TM1_VMIM_ENCLOSURE + VMIM_SIZE + MIM_VMIM_ENCLOSURE
 FRAME_WIDTH = 2000
 SLOT_FIRST = 450
 SLOT_PITCH = 520
 SLOT_MARGIN = 605  # last slot centre to the plate edge: half a pad, Mn.b and the shield's reach under the plate
 TRACK_WIDTH = 300
 VIA_OFFSETS = (-300, 300)  # two via stacks a unit, about the plate centre
+METAL4_SPACE = 210  # M4.b
 SHIELD_UNDER = 375  # vertical shield strip reach under the plate left of a gap
 SHIELD_PAST = 75  # and under the plate right of it
 SHIELD_ROW = 600  # horizontal shield strip reach under the plates below and above a gap
 DUMMY_TIE = 300  # Via4 from a dummy plate down to the shield, below the plate's top edge
 FRAME_TIE = 1000  # outer vertical shield strips reach under the frame
-PAD_WIDTH = 290  # Metal4 bar under each via stack, long enough for M4.d
+PAD_WIDTH = 290  # Metal4 bar under the via stacks of a unit
+METAL4_BAR = 500  # shortest bar at that width for M4.d (0.144 um2)
 BUS_PITCH = 1000
 BUS_WIDTH = 600
 BUS_GAP = 700  # frame edge to first bus centre
@@ -38,16 +47,6 @@ BUS_GAP = 700  # frame edge to first bus centre
 
 class ArrayError(ValueError):
     """The array parameters break a rule or cannot be built."""
-
-
-def bank_names(bits):
-    return [f"B{k}" for k in range(bits - 1, -1, -1)] + ["BT"]
-
-
-def unit_counts(bits):
-    counts = {f"B{k}": 2 ** k for k in range(bits)}
-    counts["BT"] = 1
-    return counts
 
 
 def _ruler_bank(position, top):
@@ -90,27 +89,53 @@ def placement(bits):
     return grid, columns, rows
 
 
+def _length(value):
+    return f"{value / 1000:g}u"
+
+
+def _cut_centres(low, high, side):
+    """Vmim centres along one side of a MIM, packed from its outer edge, or centred where side is 0."""
+    first = low + MIM_VMIM_ENCLOSURE + VMIM_SIZE // 2
+    last = high - MIM_VMIM_ENCLOSURE - VMIM_SIZE // 2
+    if last < first:
+        return []
+    count = (last - first) // VMIM_PITCH + 1
+    if side < 0:
+        return [first + k * VMIM_PITCH for k in range(count)]
+    if side > 0:
+        return [last - k * VMIM_PITCH for k in range(count)]
+    slack = last - first - (count - 1) * VMIM_PITCH
+    return [first + slack // 10 * 5 + k * VMIM_PITCH for k in range(count)]
+
+
 def _placement_grid(pitch):
     return PlacementGrid(name="placement_unit",
                          vgrid=OneDimGrid(name="unit_x", scope=[0, pitch], elements=[0]),
                          hgrid=OneDimGrid(name="unit_y", scope=[0, pitch], elements=[0]))
 
 
-def _array_grid(tech, pitch, plate, slots):
+def _via_offsets(plate):
+    """Two via stacks a unit where their Metal4 bar clears the shield rows, else one at the centre."""
+    bar_to_row = plate // 10 * 5 - max(VIA_OFFSETS) - PAD_WIDTH // 2 - SHIELD_ROW
+    return VIA_OFFSETS if bar_to_row >= METAL4_SPACE else (0,)
+
+
+def _array_grid(tech, pitch, plate, slots, offsets):
     # Metal3 bit lines on slots of each column, via stacks about each plate centre
-    centre = plate // 2
+    centre = plate // 10 * 5  # on the 5 nm grid when the plate is an odd multiple of it
     via = tech.via_template("via3")
+    stacks = len(offsets)
     return RoutingGrid(
         name="routing_unit",
         vgrid=OneDimGrid(name="slot_x", scope=[0, pitch], elements=[SLOT_FIRST + SLOT_PITCH * k for k in range(slots)]),
-        hgrid=OneDimGrid(name="via_y", scope=[0, pitch], elements=[centre + offset for offset in VIA_OFFSETS]),
-        vwidth=CM([TRACK_WIDTH] * slots), hwidth=CM([TRACK_WIDTH] * 2),
-        vextension=CM([TRACK_WIDTH // 2] * slots), hextension=CM([TRACK_WIDTH // 2] * 2),
-        vlayer=CM([["Metal3", "drawing"]] * slots, dtype=object), hlayer=CM([["Metal4", "drawing"]] * 2, dtype=object),
-        pin_vlayer=CM([["Metal3", "pin"]] * slots, dtype=object), pin_hlayer=CM([["Metal4", "pin"]] * 2, dtype=object),
-        viamap=CMA(elements=[[via] * 2] * slots, dtype=object), primary_grid="vertical",
-        xcolor=CM([None] * slots, dtype=object), ycolor=CM([None] * 2, dtype=object),
-        vextension0=CM([TRACK_WIDTH // 2] * slots), hextension0=CM([TRACK_WIDTH // 2] * 2),
+        hgrid=OneDimGrid(name="via_y", scope=[0, pitch], elements=[centre + offset for offset in offsets]),
+        vwidth=CM([TRACK_WIDTH] * slots), hwidth=CM([TRACK_WIDTH] * stacks),
+        vextension=CM([TRACK_WIDTH // 2] * slots), hextension=CM([TRACK_WIDTH // 2] * stacks),
+        vlayer=CM([["Metal3", "drawing"]] * slots, dtype=object), hlayer=CM([["Metal4", "drawing"]] * stacks, dtype=object),
+        pin_vlayer=CM([["Metal3", "pin"]] * slots, dtype=object), pin_hlayer=CM([["Metal4", "pin"]] * stacks, dtype=object),
+        viamap=CMA(elements=[[via] * stacks] * slots, dtype=object), primary_grid="vertical",
+        xcolor=CM([None] * slots, dtype=object), ycolor=CM([None] * stacks, dtype=object),
+        vextension0=CM([TRACK_WIDTH // 2] * slots), hextension0=CM([TRACK_WIDTH // 2] * stacks),
     )
 
 
@@ -135,7 +160,8 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, name=None, tech=None):
 
     Bit lines run on Metal3 under a Metal4 VSS shield that covers every gap between the Metal5 plates,
     because a bit line seen by the TOP sheet through a gap adds a coupling that does not scale with the
-    bank's unit count.
+    bank's unit count. Below DUMMY_MIM_MIN the dummies grow outward only, so every active unit keeps the
+    surroundings of an inner one.
     """
     grid_map, columns, rows = placement(bits)
     if not isinstance(dummy_ring, bool):
@@ -145,6 +171,10 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, name=None, tech=None):
         raise ArrayError(f"unit {unit_um} um is narrower than MIM.a ({MIM_WIDTH_MIN / 1000} um)")
     if (unit / 1000) ** 2 < MIM_AREA_MIN:
         raise ArrayError(f"unit {unit_um} um has {(unit / 1000) ** 2:.4f} um2, under MIM.f ({MIM_AREA_MIN} um2)")
+    if unit + 2 * METAL5_SKIRT > PLATE_WIDEST:
+        raise ArrayError(f"unit {unit_um} um makes Metal5 plates wider than {PLATE_WIDEST / 1000:g} um, which M5.f "
+                         f"spaces 0.6 um apart; the array spaces them {PLATE_SPACE / 1000:g} um (largest unit "
+                         f"{(PLATE_WIDEST - 2 * METAL5_SKIRT) / 1000:g} um)")
     tech = tech or sg13.technology()
     plate = unit + 2 * METAL5_SKIRT
     pitch = plate + PLATE_SPACE
@@ -161,16 +191,31 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, name=None, tech=None):
 
     design = Design(name=name, libname=sg13.LIBNAME)
     placement_grid = _placement_grid(pitch)
-    routing = _array_grid(tech, pitch, plate, slots)
-    params = {"w": f"{unit_um}u", "l": f"{unit_um}u"}
-    unit_template = tech.pcell_template("cmim", params, shift=(METAL5_SKIRT, METAL5_SKIRT))
+    offsets = _via_offsets(plate)
+    routing = _array_grid(tech, pitch, plate, slots, offsets)
+    unit_template = tech.pcell_template("cmim", {"w": _length(unit), "l": _length(unit)},
+                                        shift=(METAL5_SKIRT, METAL5_SKIRT))
+    ring = 1 if dummy_ring else 0
+    sites_x, sites_y = columns + 2 * ring, rows + 2 * ring
+    grow = max(0, DUMMY_MIM_MIN - unit) if dummy_ring else 0
+
+    def side(site, sites):
+        return -1 if site == 0 else 1 if site == sites - 1 else 0
+
+    def dummy_mim(site_x, site_y):
+        side_x, side_y = side(site_x, sites_x), side(site_y, sites_y)
+        x0 = site_x * pitch + METAL5_SKIRT - (grow if side_x < 0 else 0)
+        y0 = site_y * pitch + METAL5_SKIRT - (grow if side_y < 0 else 0)
+        return (x0, y0, x0 + unit + (grow if side_x else 0), y0 + unit + (grow if side_y else 0)), (side_x, side_y)
+
     # Dummies lose the PCell's TopMetal1 and Vmim, because the TOP sheet must cover the skirts of the
     # outer active units as it covers the inner ones, which leaves the VSS TopMetal1 only the outer part
     # of each dummy.
-    dummy_template = tech.pcell_template("cmim", params, shift=(METAL5_SKIRT, METAL5_SKIRT),
-                                         drop=[("TopMetal1", "drawing"), ("Vmim", "drawing")])
-    ring = 1 if dummy_ring else 0
-    sites_x, sites_y = columns + 2 * ring, rows + 2 * ring
+    def dummy_template(site_x, site_y):
+        (x0, y0, x1, y1), _ = dummy_mim(site_x, site_y)
+        return tech.pcell_template("cmim", {"w": _length(x1 - x0), "l": _length(y1 - y0)},
+                                   shift=(x0 - site_x * pitch, y0 - site_y * pitch),
+                                   drop=[("TopMetal1", "drawing"), ("Vmim", "drawing")])
 
     def place(cellname, x, y):
         instance = tech.via_template(cellname).generate()
@@ -181,17 +226,17 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, name=None, tech=None):
     for site_x in range(sites_x):
         for site_y in range(sites_y):
             net = grid_map.get((site_x - ring, site_y - ring), "VSS")
-            template = dummy_template if net == "VSS" else unit_template
+            template = dummy_template(site_x, site_y) if net == "VSS" else unit_template
             design.place(inst=template.generate(name=f"C_{site_x}_{site_y}_{net}"), grid=placement_grid, mn=[site_x, site_y])
 
     def via_y(site_y, k):
-        return int(routing[0, 2 * site_y + k][1])
+        return int(routing[0, len(offsets) * site_y + k][1])
 
     def slot_x(site_x, slot):
         return int(routing[slots * site_x + slot, 0][0])
 
-    extent_x, extent_y = (sites_x - 1) * pitch + plate, (sites_y - 1) * pitch + plate
-    frame_inner = [-PLATE_SPACE, -PLATE_SPACE, extent_x + PLATE_SPACE, extent_y + PLATE_SPACE]
+    plates = [-grow, -grow, sites_x * pitch - PLATE_SPACE + grow, sites_y * pitch - PLATE_SPACE + grow]
+    frame_inner = [plates[0] - PLATE_SPACE, plates[1] - PLATE_SPACE, plates[2] + PLATE_SPACE, plates[3] + PLATE_SPACE]
     frame_outer = [frame_inner[0] - FRAME_WIDTH, frame_inner[1] - FRAME_WIDTH, frame_inner[2] + FRAME_WIDTH, frame_inner[3] + FRAME_WIDTH]
     bus_y = {net: frame_outer[1] - BUS_GAP - BUS_PITCH * index for index, net in enumerate(order)}
     bus_left, bus_right = frame_outer[0], frame_outer[2]
@@ -203,12 +248,13 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, name=None, tech=None):
             x = slot_x(column + ring, slot)
             units = [row for row in range(rows) if grid_map[column, row] == net]
             for row in units:
-                for k in range(len(VIA_OFFSETS)):
+                for k in range(len(offsets)):
                     place("via3", x, via_y(row + ring, k))
                     place("via4", x, via_y(row + ring, k))
-                bar_low, bar_high = via_y(row + ring, 0) - PAD_WIDTH // 2, via_y(row + ring, len(VIA_OFFSETS) - 1) + PAD_WIDTH // 2
-                _rect(design, [[x - PAD_WIDTH // 2, bar_low], [x + PAD_WIDTH // 2, bar_high]], "Metal4", net)
-            _vtrack(design, x, bus_y[net], via_y(max(units) + ring, len(VIA_OFFSETS) - 1), net)
+                low, high = via_y(row + ring, 0), via_y(row + ring, len(offsets) - 1)
+                reach = max(PAD_WIDTH // 2, METAL4_BAR // 2 - (high - low) // 2)
+                _rect(design, [[x - PAD_WIDTH // 2, low - reach], [x + PAD_WIDTH // 2, high + reach]], "Metal4", net)
+            _vtrack(design, x, bus_y[net], via_y(max(units) + ring, len(offsets) - 1), net)
             place("via2", x, bus_y[net])
 
     # BUSES AND PORTS
@@ -218,14 +264,23 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, name=None, tech=None):
         _pin(design, net, [[bus_left, y - BUS_WIDTH // 2], [bus_left + 2 * BUS_WIDTH, y + BUS_WIDTH // 2]], "Metal2")
 
     # SHIELD
-    low, high = -PLATE_SPACE - SHIELD_ROW, sites_y * pitch + SHIELD_ROW
-    left, right = -PLATE_SPACE - FRAME_TIE, sites_x * pitch + FRAME_TIE
+    def gap(i, sites, axis):
+        if i == 0:
+            return frame_inner[axis], plates[axis]
+        if i == sites:
+            return plates[axis + 2], frame_inner[axis + 2]
+        return i * pitch - PLATE_SPACE, i * pitch
+
+    low, high = frame_inner[1] - SHIELD_ROW, frame_inner[3] + SHIELD_ROW
+    left, right = frame_inner[0] - FRAME_TIE, frame_inner[2] + FRAME_TIE
     for i in range(sites_x + 1):
-        strip_left = left if i == 0 else i * pitch - PLATE_SPACE - SHIELD_UNDER
-        strip_right = right if i == sites_x else i * pitch + SHIELD_PAST
+        gap_left, gap_right = gap(i, sites_x, 0)
+        strip_left = left if i == 0 else gap_left - SHIELD_UNDER
+        strip_right = right if i == sites_x else gap_right + SHIELD_PAST
         _rect(design, [[strip_left, low], [strip_right, high]], "Metal4", "VSS")
     for j in range(sites_y + 1):
-        _rect(design, [[left, j * pitch - PLATE_SPACE - SHIELD_ROW], [right, j * pitch + SHIELD_ROW]], "Metal4", "VSS")
+        gap_low, gap_high = gap(j, sites_y, 1)
+        _rect(design, [[left, gap_low - SHIELD_ROW], [right, gap_high + SHIELD_ROW]], "Metal4", "VSS")
 
     # TOP PLATE SHEET
     first = ring * pitch + METAL5_SKIRT
@@ -238,11 +293,13 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, name=None, tech=None):
     if not dummy_ring:
         _pin(design, "VSS", [[left, low], [left + 2 * BUS_WIDTH, low + 2 * BUS_WIDTH]], "Metal4")
     else:
+        dummies = [(site_x, site_y) for site_x in range(sites_x) for site_y in range(sites_y)
+                   if (site_x - ring, site_y - ring) not in grid_map]
+
         # dummy bottom plates down to the shield
-        for site_x in range(sites_x):
-            for site_y in range(sites_y):
-                if (site_x - ring, site_y - ring) not in grid_map:
-                    place("via4", site_x * pitch + plate // 2, site_y * pitch + plate - DUMMY_TIE)
+        for site_x, site_y in dummies:
+            (mx0, _, mx1, my1), _ = dummy_mim(site_x, site_y)
+            place("via4", (mx0 + mx1) // 10 * 5, my1 + METAL5_SKIRT - DUMMY_TIE)
 
         # Metal5 frame, tied to the shield all round
         x0, y0, x1, y1 = frame_inner
@@ -250,35 +307,34 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, name=None, tech=None):
         for box in ([[X0, Y0], [X1, y0]], [[X0, y1], [X1, Y1]], [[X0, y0], [x0, y1]], [[x1, y0], [X1, y1]]):
             _rect(design, box, "Metal5", "VSS")
         for site_x in range(sites_x):
-            place("via4", site_x * pitch + plate // 2, -PLATE_SPACE - SHIELD_ROW // 2)
-            place("via4", site_x * pitch + plate // 2, sites_y * pitch + SHIELD_ROW // 2)
+            place("via4", site_x * pitch + plate // 10 * 5, y0 - SHIELD_ROW // 2)
+            place("via4", site_x * pitch + plate // 10 * 5, y1 + SHIELD_ROW // 2)
         for site_y in range(sites_y):
-            place("via4", -PLATE_SPACE - FRAME_TIE // 2, site_y * pitch + plate // 2)
-            place("via4", sites_x * pitch + FRAME_TIE // 2, site_y * pitch + plate // 2)
+            place("via4", x0 - FRAME_TIE // 2, site_y * pitch + plate // 10 * 5)
+            place("via4", x1 + FRAME_TIE // 2, site_y * pitch + plate // 10 * 5)
 
         # dummy top plates: a TopMetal1 ring over the dummies and the frame, TopVia1 down to the frame
         hole = [sheet[0][0] - TM1_SPACE, sheet[0][1] - TM1_SPACE, sheet[1][0] + TM1_SPACE, sheet[1][1] + TM1_SPACE]
         for box in ([[X0, Y0], [X1, hole[1]]], [[X0, hole[3]], [X1, Y1]],
                     [[X0, hole[1]], [hole[0], hole[3]]], [[hole[2], hole[1]], [X1, hole[3]]]):
             _rect(design, box, "TopMetal1", "VSS")
-        reach = VMIM_SIZE // 2 + VMIM_COVER
-        for site_x in range(sites_x):
-            for site_y in range(sites_y):
-                if (site_x - ring, site_y - ring) in grid_map:
-                    continue
-                for dx in VMIM_OFFSETS:
-                    for dy in VMIM_OFFSETS:
-                        cx = site_x * pitch + METAL5_SKIRT + dx + VMIM_SIZE // 2
-                        cy = site_y * pitch + METAL5_SKIRT + dy + VMIM_SIZE // 2
-                        if not (hole[0] - reach < cx < hole[2] + reach and hole[1] - reach < cy < hole[3] + reach):
-                            place("vmim", cx, cy)
+        reach = VMIM_SIZE // 2 + TM1_VMIM_ENCLOSURE
+        for site_x, site_y in dummies:
+            (mx0, my0, mx1, my1), (side_x, side_y) = dummy_mim(site_x, site_y)
+            cuts = [(cx, cy) for cx in _cut_centres(mx0, mx1, side_x) for cy in _cut_centres(my0, my1, side_y)
+                    if not (hole[0] - reach < cx < hole[2] + reach and hole[1] - reach < cy < hole[3] + reach)]
+            if not cuts:
+                raise ArrayError(f"dummy {site_x},{site_y} of a {unit_um} um array has no room for a Vmim under the ring")
+            for cx, cy in cuts:
+                place("vmim", cx, cy)
         middle_x, middle_y = (X0 + X1) // 10 * 5, (Y0 + Y1) // 10 * 5
-        side_x = (X0 + FRAME_WIDTH // 2, X1 - FRAME_WIDTH // 2)
-        side_y = (Y0 + FRAME_WIDTH // 2, Y1 - FRAME_WIDTH // 2)
-        for x, y in [(middle_x, y) for y in side_y] + [(x, middle_y) for x in side_x] + [(x, y) for x in side_x for y in side_y]:
+        frame_x = (X0 + FRAME_WIDTH // 2, X1 - FRAME_WIDTH // 2)
+        frame_y = (Y0 + FRAME_WIDTH // 2, Y1 - FRAME_WIDTH // 2)
+        for x, y in [(middle_x, y) for y in frame_y] + [(x, middle_y) for x in frame_x] + [(x, y) for x in frame_x for y in frame_y]:
             place("topvia1", x, y)
         _pin(design, "VSS", [[X0, Y0], [X0 + FRAME_WIDTH, Y0 + FRAME_WIDTH]], "Metal5")
 
     facts = {"bits": bits, "columns": columns, "rows": rows, "pitch": pitch, "unit": unit, "placement": grid_map,
-             "counts": unit_counts(bits), "dummy_ring": dummy_ring, "slots": slots}
+             "counts": unit_counts(bits), "dummy_ring": dummy_ring, "slots": slots, "dummy_grow": grow,
+             "via_stacks": len(offsets)}
     return design, facts

@@ -80,3 +80,11 @@ def test_missing_pdk_root(monkeypatch):
     monkeypatch.delenv("PDK_ROOT")
     with pytest.raises(TechError, match="PDK_ROOT is not set"):
         kit_root()
+
+
+def test_shifted_cell_names(tech):
+    # a negative shift is written with m, so that names keep to letters, digits and underscores
+    cell = tech.bridge.cell("cmim", {"w": "2.24u", "l": "1.145u"}, shift=(-495, 600))
+    assert cell.name == "cmim_l1p145u_w2p24u_atm495_600"
+    box = cell.bbox()
+    assert (box.left, box.bottom) == (-495 - 600, 0)

@@ -73,7 +73,7 @@ class PCellBridge:
     def cell(self, name, params, shift=(0, 0)):
         """The static cell of PCell name at params, moved by shift (nm); made once."""
         _check_parameters(self.library, name, params)
-        static_name = cell_name(name, params) + ("" if tuple(shift) == (0, 0) else f"_at{shift[0]}_{shift[1]}")
+        static_name = cell_name(name, params) + ("" if tuple(shift) == (0, 0) else f"_at{shift[0]}_{shift[1]}".replace("-", "m"))
         existing = self.layout.cell(static_name)
         if existing is not None:
             return existing

@@ -1,9 +1,10 @@
 Capacitor array
 ===============
 
-``cc_cap_array`` generates the binary-weighted capacitor array of the DAC from ``cap_cmim`` units. It is
-built twice: ``cc_cap_array_4b`` is the primitive cell and ``cc_cap_array_10b`` is the DAC array of the
-ADC (32 x 32 units in a 34 x 34 ring). Both are listed in ``signoff/primitives.toml``.
+``cc_cap_array`` generates the binary-weighted capacitor array of the DAC from ``cap_cmim`` units.
+``cc_cap_array_4b`` is the primitive cell and ``cc_cap_array_10b`` is the DAC array of the ADC (32 x 32
+units in a 34 x 34 ring). Ten more arrays sweep the generator's parameters (see Unit sizes). All twelve
+are listed in ``signoff/primitives.toml``.
 
 Ports
 -----
@@ -45,8 +46,10 @@ Routing
 -------
 
 Each unit has two via stacks (Via3 and Via4) below its plate centre, down to a Metal3 bit line on one of
-six slots of its column. The bit lines run down to Metal2 buses below the frame, one bus a bank, where the
-ports are labelled.
+the slots of its column (six at 2.6 um). Both stacks sit on one Metal4 bar. Below a 1.31 um unit that
+bar would come closer than 0.21 um (M4.b) to the shield rows under the plate gaps, so a smaller unit
+has one stack at its centre on a bar of 0.5 um, the shortest that meets M4.d. The bit lines run down
+to Metal2 buses below the frame, one bus a bank, where the ports are labelled.
 
 A Metal4 mesh at VSS lies under every gap between plates, including the gaps to the frame. It shields the
 bit lines from the TOP sheet, which otherwise sees a bit line wherever the line crosses a gap. That
@@ -62,8 +65,109 @@ The TOP sheet is one TopMetal1 rectangle over the active units. It reaches 0.84 
 edges, over the whole Metal5 skirt and gap of the outer units, so that an outer unit has the same
 plate-to-sheet overlap as an inner one. This places the sheet 0.6 um from the dummy MIMs, which is MIM.e.
 The dummy top plates are joined by a TopMetal1 ring 1.64 um from the sheet (TM1.b) and tied to the frame
-with TopVia1. The ring covers only the outer part of each dummy, so the dummy cells are the PCell without
-its TopMetal1 plate and Vmim, and the generator places Vmim only where the ring covers it.
+with TopVia1. The ring covers only the outer part of each dummy, from 1.04 um past the dummy's inner
+MIM edge, so the dummy cells are the PCell without its TopMetal1 plate and Vmim. The generator places
+the dummy Vmim cuts itself, from the rules that the PCell's own cuts also meet. The MIM encloses each
+cut by 0.36 um (MIM.d), the ring encloses it by 0.42 um (TV1.d), and cuts of 0.42 um repeat at
+1.26 um. They are packed from the outer edge of the dummy, and centred along the ring.
+
+A dummy therefore needs 1.04 + 0.42 + 0.42 + 0.36 = 2.24 um of MIM from its inner edge. Below a
+2.24 um unit the dummies grow outward to 2.24 um, the side dummies in one direction and the corner
+dummies in two. Their inner edges, the plate gaps and the sheet stay where they are, so an outer active
+unit keeps the surroundings of an inner one. The Metal5 frame, the shield and the buses move out with
+the dummies.
+
+Unit sizes
+----------
+
+The generator accepts 1 to 10 bits and any unit on the 5 nm grid from 1.145 um to 8.8 um, with or
+without the dummy ring. It refuses the rest with an error that names the rule.
+
+- 1.145 um is the smallest square unit of MIM.f (1.3 um2).
+- A unit above 8.8 um gives a Metal5 plate wider than 10 um, for which M5.f asks 0.6 um of space. The
+  array keeps 0.24 um (M5.e), so such units are refused.
+- A column must hold a bit-line slot for each bank in it, so small units limit the bit count: five
+  bits up to 1.3 um, seven at 1.6 um, nine at 2.0 um and ten from 2.6 um.
+
+Ten arrays sweep these parameters in ``signoff run signoff/primitives.toml``. Each has a schematic
+written by hand in ``netlists/`` and a ``cap_ratio`` row of 0.008 units, the bound of the DAC array.
+The figures are from ``make check`` in a fresh clone at commit bcd1310 with an empty ``HOME``
+(``build/signoff/primitives``). DRC, LVS and extraction are clean for every array in that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Bits
+     - Unit (um)
+     - What it covers
+     - Mean unit at tt (fF)
+     - Largest error (units)
+   * - ``cc_cap_array_1b_u1p145``
+     - 1
+     - 1.145
+     - fewest bits at the smallest unit, one via stack, dummies grown by 1.095 um
+     - 2.373
+     - 0 at every corner
+   * - ``cc_cap_array_5b_u1p145``
+     - 5
+     - 1.145
+     - smallest unit at the most bits it can route
+     - 2.373
+     - 2.3e-6 (ff_cold)
+   * - ``cc_cap_array_4b_u1p31``
+     - 4
+     - 1.31
+     - smallest unit with two via stacks, bar exactly 0.21 um from the shield rows
+     - 3.027
+     - 1.8e-6 (ff_cold)
+   * - ``cc_cap_array_5b_u1p6``
+     - 5
+     - 1.6
+     - dummies grown by 0.64 um
+     - 4.374
+     - 1.3e-6 (ff_cold)
+   * - ``cc_cap_array_3b_u2p0``
+     - 3
+     - 2.0
+     - dummies grown by 0.24 um
+     - 6.646
+     - 8.3e-7 (ff_cold)
+   * - ``cc_cap_array_7b_u2p6``
+     - 7
+     - 2.6
+     - rectangular array (16 x 8)
+     - 10.955
+     - 3.5e-6 (ff_cold)
+   * - ``cc_cap_array_6b_u3p0``
+     - 6
+     - 3.0
+     - square array above the DAC unit
+     - 14.428
+     - 1.5e-6 (ff_cold)
+   * - ``cc_cap_array_8b_u4p5``
+     - 8
+     - 4.5
+     - nine Vmim cuts a unit
+     - 31.725
+     - 1.6e-6 (ff_cold)
+   * - ``cc_cap_array_2b_u8p8``
+     - 2
+     - 8.8
+     - largest unit, 10 um plates
+     - 118.72
+     - 4.7e-11 (ff_cold)
+   * - ``cc_cap_array_4b_bare``
+     - 4
+     - 2.6
+     - no dummy ring, VSS on the shield alone
+     - 10.966
+     - 0.0048 (ff_cold)
+
+The array without a ring is within the bound but about 13 times worse than the 10-bit array, and its
+worst bank is B3, whose eight units form the two outer columns. We expect that an outer plate edge that
+faces no dummy plate across the gap couples to the sheet above instead. This was not traced further.
+The DAC keeps the ring.
 
 Bank ratio bound
 ----------------
@@ -71,11 +175,11 @@ Bank ratio bound
 The ``cap_ratio`` bench drives each bank in turn with the top plate held at 0 V in an AC analysis of the
 extracted netlist, and reads the bank capacitance from the TOP current. The error of bank k in units is
 e_k = C_k / C_u - n_k, where C_u is the total capacitance over 2^N units. The bench prints the largest
-|e_k|.
+``|e_k|``.
 
 The bound comes from the DNL row of the specification (0.5 LSB, every one of 40 samples). At the carry
 into bank k the systematic DNL is e_k minus the errors of all lower banks and BT. Because the errors sum
-to zero, this equals 2 e_k plus the errors of the higher banks, and with |e| at most b the worst case is
+to zero, this equals 2 e_k plus the errors of the higher banks, and with ``|e|`` at most b the worst case is
 min(k + 2, 11 - k) b, which peaks at 6 b for k = 4 and 5.
 
 The random part follows the kit's mismatch model. A 2.6 um unit has a relative sigma of
@@ -96,7 +200,9 @@ The unit capacitance is checked by hand at tt. The kit's densities give 1.5 fF/u
 Results
 -------
 
-From ``signoff run signoff/primitives.toml`` at commit 27e60bc (``build/signoff/primitives``).
+From ``signoff run signoff/primitives.toml`` at commit 27e60bc (``build/signoff/primitives``). The
+``make check`` run at commit bcd1310, after the dummy Vmim cuts moved to the rule-based positions, gave
+the same figures to the digits shown.
 
 .. list-table::
    :header-rows: 1

@@ -21,6 +21,11 @@ laygo2 is a laygo2 ``Design`` of templates on placement and routing grids, writt
      - ``piers/primitives/cc_cap_array.py`` (``bits=10``)
      - ``netlists/cc_cap_array_10b.spice``
      - laygo2, as above
+   * - ``cc_cap_array_1b_u1p145`` to ``cc_cap_array_4b_bare``
+     - ``piers/primitives/cc_cap_array.py``, ten sizes listed in ``piers/build.py`` and in
+       ``doc/cc_cap_array.rst``
+     - ``netlists/`` under the cell's name
+     - laygo2, as above
 
 Leaf cells
 ----------
@@ -38,6 +43,10 @@ These cells are referenced by the laygo2 cells and are not signed off alone.
      - ``klayout.db`` (static copy of the PCell)
    * - ``cmim_l2p6u_w2p6u_at600_600_no_TopMetal1_Vmim``
      - the same unit without its TopMetal1 plate and Vmim, for the dummy ring
+     - ``klayout.db``
+   * - ``cmim_l{L}_w{W}_at{X}_{Y}`` and the same with ``_no_TopMetal1_Vmim``
+     - the units and dummies of the other sizes. A dummy grown outward is a rectangular PCell, moved
+       by a negative shift (``m`` in the name) on the left and bottom sides of the ring
      - ``klayout.db``
    * - ``via2`` to ``via4``, ``topvia1``, ``vmim``
      - ``piers/tech/vias.py``

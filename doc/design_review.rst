@@ -3,8 +3,9 @@ Design review
 
 This is the project's table of design-review findings on the plan, with the fix we adopted for each
 and the test or run that covers it. The only block built so far is the capacitor array
-(``cc_cap_array``), as the 4-bit primitive ``cc_cap_array_4b`` and the 10-bit DAC array
-``cc_cap_array_10b``, with its ``cap_ratio`` bench run by ``signoff run signoff/primitives.toml``.
+(``cc_cap_array``), as the 4-bit primitive ``cc_cap_array_4b``, the 10-bit DAC array
+``cc_cap_array_10b`` and a sweep of ten sizes, with the ``cap_ratio`` bench run by
+``signoff run signoff/primitives.toml``.
 Where a test is not built yet, the table names the bench or pending row that will carry it. A fault
 that does not fail on its copy is also recorded here as a listed miss.
 
@@ -182,3 +183,36 @@ Found while building
        reaches over the skirts of the outer units (``doc/cc_cap_array.rst``).
      - ``cap_ratio`` and ``cap_ratio_10b`` rows (0.008 units) in
        ``signoff run signoff/primitives.toml``, 0.00037 units at worst at commit 27e60bc
+   * - 2
+     - In a fresh clone with an empty ``HOME``, ``make`` stopped at once with
+       ``No module named 'laygo2'``, and so did ``make check``. Only ``.ci/run`` made the Python
+       environment, so CI never ran the README's commands as written.
+     - The Makefile creates ``.venv`` with the system's site packages and installs the package
+       with its test extras when the environment is missing or ``pyproject.toml`` is newer. Every
+       Python step and every bench command runs in it. ``.ci/run`` installs the missing Debian
+       packages and then runs ``make`` and ``make check``.
+     - ``HOME= make`` and ``HOME= make check`` in a fresh clone at commit bcd1310, both exit 0
+       (``doc/flow_times.rst``), and ``.ci/run``
+   * - 3
+     - The dummy Vmim cuts sat at fixed offsets taken from the 2.6 um PCell. At smaller units they
+       missed the MIM: 16 MIM.h errors and 7 floating dummy top plates at 3 bits and 2.0 um, 28 and
+       28 at 5 bits and 1.6 um. Below 2.24 um a dummy of the unit's size has no room under the
+       ring for a cut that meets MIM.d and TV1.d.
+     - Cuts placed from MIM.d and TV1.d, packed from the outer edge of each dummy, and dummies that
+       grow outward to 2.24 um of MIM below that unit size, with their inner edges in place
+       (``doc/cc_cap_array.rst``).
+     - a sweep of ten arrays from 1.145 um to 8.8 um in ``signoff run signoff/primitives.toml``,
+       clean in DRC, LVS and extraction at commit bcd1310, and ``test_every_mim_holds_a_vmim``,
+       which finds 16 MIMs without a cut in the old generator at 3 bits and 2.0 um
+   * - 4
+     - At 1.145 um (5 bits) the Metal4 bar under the two via stacks of a unit came within 0.21 um
+       of the shield rows, 64 M4.b errors. With one stack the lone pad then broke M4.d (32 errors).
+     - One stack at the plate centre below 1.31 um, on a 0.5 um bar.
+     - ``cc_cap_array_5b_u1p145``, ``cc_cap_array_1b_u1p145`` and ``cc_cap_array_4b_u1p31`` (the
+       smallest unit with two stacks) clean in DRC at commit bcd1310
+   * - 5
+     - Found by reading M5.f, not by a run. The generator accepted units above 8.8 um, whose Metal5
+       plates are wider than 10 um and need 0.6 um of space against the array's 0.24 um.
+     - Such units are refused with an error that names M5.f.
+     - ``test_largest_unit`` (8.805 um refused), and ``cc_cap_array_2b_u8p8`` clean in DRC at the
+       limit at commit bcd1310

@@ -1,8 +1,33 @@
 Flow times
 ==========
 
-Wall times on the 8-core development machine, at commit 5378862, in a clean clone with the virtual
-environment of ``.ci/run`` on ``PATH``.
+Wall times on the 8-core development machine.
+
+Fresh clone
+-----------
+
+The README's two commands in a fresh clone of commit bcd1310, with an empty ``HOME`` and no ``.venv``,
+run one after the other as ``HOME= make`` and ``HOME= make check``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it did
+     - Time
+   * - ``make``
+     - created ``.venv``, installed the package with its test extras, built the twelve arrays
+     - 32.9 s
+   * - ``make check``
+     - 119 unit tests, ``signoff run`` of both configurations with the fault, printed the pending
+       list
+     - 35.4 s
+
+Steps
+-----
+
+At commit 5378862, in a clean clone with the virtual environment of ``.ci/run`` on ``PATH``, when the
+project had two arrays.
 
 .. list-table::
    :header-rows: 1

@@ -68,8 +68,9 @@ The dummy top plates are joined by a TopMetal1 ring 1.64 um from the sheet (TM1.
 with TopVia1. The ring covers only the outer part of each dummy, from 1.04 um past the dummy's inner
 MIM edge, so the dummy cells are the PCell without its TopMetal1 plate and Vmim. The generator places
 the dummy Vmim cuts itself, from the rules that the PCell's own cuts also meet. The MIM encloses each
-cut by 0.36 um (MIM.d), the ring encloses it by 0.42 um (TV1.d), and cuts of 0.42 um repeat at
-1.26 um. They are packed from the outer edge of the dummy, and centred along the ring.
+cut by 0.36 um and the ring by 0.42 um, the values of MIM.d and TV1.d for TopVia1, which we hold for
+Vmim too. Cuts of 0.42 um repeat at 1.26 um. They are packed from the outer edge of the dummy, and
+centred along the ring.
 
 A dummy therefore needs 1.04 + 0.42 + 0.42 + 0.36 = 2.24 um of MIM from its inner edge. Below a
 2.24 um unit the dummies grow outward to 2.24 um, the side dummies in one direction and the corner

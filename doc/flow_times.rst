@@ -23,6 +23,10 @@ run one after the other as ``HOME= make`` and ``HOME= make check``.
        list
      - 35.4 s
 
+``bash .ci/run`` in a clean clone of commit 2ede27b, with ``shared/`` beside it as CI lays it out and an
+empty ``HOME``, took 89 s and exited 0 (120 unit tests, ``SIGNOFF PASS`` for the primitives and
+``SIGNOFF OPEN`` for the ADC).
+
 Steps
 -----
 

@@ -54,7 +54,7 @@ and via cells in by name.
 | Folder | Contents |
 | --- | --- |
 | `piers/tech` | SG13G2 layer table (read from the kit), manufacturing grid, PCell bridge, via cells, laygo2 grids and templates, GDS writer |
-| `piers/primitives` | primitive generators (`cc_cap_array`) |
+| `piers/primitives` | primitive generators (`cc_cap_array`) and the DAC bank definitions (`banks.py`) |
 | `piers/bench` | bench commands that signoff runs on extracted netlists |
 | `netlists/` | schematics, one SPICE subcircuit a cell, written apart from the generators |
 | `signoff/` | configurations, the locked limits and `pending` |

@@ -87,8 +87,9 @@ without the dummy ring. It refuses the rest with an error that names the rule.
 - 1.145 um is the smallest square unit of MIM.f (1.3 um2).
 - A unit above 8.8 um gives a Metal5 plate wider than 10 um, for which M5.f asks 0.6 um of space. The
   array keeps 0.24 um (M5.e), so such units are refused.
-- A column must hold a bit-line slot for each bank in it, so small units limit the bit count: five
-  bits up to 1.3 um, seven at 1.6 um, nine at 2.0 um and ten from 2.6 um.
+- A column must hold a bit-line slot for each bank in it, so small units limit the bit count. Building
+  every bit count with ``cc_cap_array`` at commit bcd1310 gave at most five bits at 1.145 um and
+  1.3 um, seven at 1.6 um, nine at 2.0 um and ten at 2.6 um.
 
 Ten arrays sweep these parameters in ``signoff run signoff/primitives.toml``. Each has a schematic
 written by hand in ``netlists/`` and a ``cap_ratio`` row of 0.008 units, the bound of the DAC array.

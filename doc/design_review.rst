@@ -184,8 +184,8 @@ Found while building
      - ``cap_ratio`` and ``cap_ratio_10b`` rows (0.008 units) in
        ``signoff run signoff/primitives.toml``, 0.00037 units at worst at commit 27e60bc
    * - 2
-     - In a fresh clone with an empty ``HOME``, ``make`` stopped at once with
-       ``No module named 'laygo2'``, and so did ``make check``. Only ``.ci/run`` made the Python
+     - Reported at commit 99bde33. In a fresh clone with an empty ``HOME``, ``make`` stopped at
+       once with ``No module named 'laygo2'``, and so did ``make check``. Only ``.ci/run`` made the Python
        environment, so CI never ran the README's commands as written.
      - The Makefile creates ``.venv`` with the system's site packages and installs the package
        with its test extras when the environment is missing or ``pyproject.toml`` is newer. Every
@@ -194,19 +194,23 @@ Found while building
      - ``HOME= make`` and ``HOME= make check`` in a fresh clone at commit bcd1310, both exit 0
        (``doc/flow_times.rst``), and ``.ci/run``
    * - 3
-     - The dummy Vmim cuts sat at fixed offsets taken from the 2.6 um PCell. At smaller units they
-       missed the MIM: 16 MIM.h errors and 7 floating dummy top plates at 3 bits and 2.0 um, 28 and
-       28 at 5 bits and 1.6 um. Below 2.24 um a dummy of the unit's size has no room under the
+     - Reported at commit 99bde33, from ``signoff run --only drc,lvs`` with schematics written by
+       hand. The dummy Vmim cuts sat at fixed offsets taken from the 2.6 um PCell. At smaller units
+       they missed the MIM: 16 MIM.h errors and 7 floating dummy top plates at 3 bits and 2.0 um, 28
+       and 28 at 5 bits and 1.6 um. Below 2.24 um a dummy of the unit's size has no room under the
        ring for a cut that meets MIM.d and TV1.d.
      - Cuts placed from MIM.d and TV1.d, packed from the outer edge of each dummy, and dummies that
        grow outward to 2.24 um of MIM below that unit size, with their inner edges in place
        (``doc/cc_cap_array.rst``).
      - a sweep of ten arrays from 1.145 um to 8.8 um in ``signoff run signoff/primitives.toml``,
-       clean in DRC, LVS and extraction at commit bcd1310, and ``test_every_mim_holds_a_vmim``,
-       which finds 16 MIMs without a cut in the old generator at 3 bits and 2.0 um
+       clean in DRC, LVS and extraction at commit bcd1310, and ``test_every_mim_holds_a_vmim``. The
+       same region checks, run in a scratch script on the generator of commit 99bde33, found 16 MIMs
+       without a cut at 3 bits and 2.0 um
    * - 4
      - At 1.145 um (5 bits) the Metal4 bar under the two via stacks of a unit came within 0.21 um
        of the shield rows, 64 M4.b errors. With one stack the lone pad then broke M4.d (32 errors).
+       Both counts are from ``signoff run signoff/primitives.toml`` on uncommitted working trees
+       before commit bcd1310.
      - One stack at the plate centre below 1.31 um, on a 0.5 um bar.
      - ``cc_cap_array_5b_u1p145``, ``cc_cap_array_1b_u1p145`` and ``cc_cap_array_4b_u1p31`` (the
        smallest unit with two stacks) clean in DRC at commit bcd1310

@@ -13,6 +13,7 @@ from laygo2.object.template import NativeInstanceTemplate
 
 from .grid import MANUFACTURING_GRID, OffGridError, nm, on_grid
 from .layers import KIT, TechError, layer, layer_table
+from .mos import MODELS, MosError, check_size, mos_template
 from .pcell import PCellBridge
 from .vias import draw_vias, via_bbox
 
@@ -117,5 +118,5 @@ def load_grids(templates=None, kit=KIT):
     return grids
 
 
-__all__ = ["CAP_PITCH", "KIT", "MANUFACTURING_GRID", "OffGridError", "TechError", "Technology", "layer",
-           "load_grids", "load_templates", "nm", "on_grid", "technology"]
+__all__ = ["CAP_PITCH", "KIT", "MANUFACTURING_GRID", "MODELS", "MosError", "OffGridError", "TechError", "Technology",
+           "check_size", "layer", "load_grids", "load_templates", "mos_template", "nm", "on_grid", "technology"]

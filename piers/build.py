@@ -7,6 +7,7 @@ from pathlib import Path
 
 from piers import tech as sg13
 from piers.primitives.cc_cap_array import cc_cap_array
+from piers.primitives.guard_ring import guard_ring
 from piers.tech import gds
 
 ARRAYS = {
@@ -25,7 +26,18 @@ ARRAYS = {
     "cc_cap_array_4b_bare": {"bits": 4, "dummy_ring": False},
 }
 
+RINGS = {
+    "guard_ring_p": {"kind": "ptap", "width": 5.0, "height": 5.0},
+    "guard_ring_n": {"kind": "ntap", "width": 5.0, "height": 5.0},
+    # size sweep, down to the smallest box that holds the probe transistor
+    "guard_ring_p_1p41x2p35": {"kind": "ptap", "width": 1.41, "height": 2.35},
+    "guard_ring_p_30x2p5": {"kind": "ptap", "width": 30.0, "height": 2.5},
+    "guard_ring_n_2p03x2p48": {"kind": "ntap", "width": 2.03, "height": 2.48},
+    "guard_ring_n_3p13x12": {"kind": "ntap", "width": 3.13, "height": 12.0},
+}
+
 CELLS = {name: functools.partial(cc_cap_array, name=name, **params) for name, params in ARRAYS.items()}
+CELLS.update({name: functools.partial(guard_ring, name=name, **params) for name, params in RINGS.items()})
 
 
 def build(cell, folder):

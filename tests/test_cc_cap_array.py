@@ -5,7 +5,7 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from piers.build import ARRAYS
+from piers.build import ARRAYS, CELLS
 from piers.primitives.cc_cap_array import (DUMMY_MIM_MIN, MIM_VMIM_ENCLOSURE, TM1_VMIM_ENCLOSURE, ArrayError,
                                            _cut_centres, cc_cap_array, placement, unit_counts)
 from piers.tech import gds, layer
@@ -166,6 +166,7 @@ def test_every_mim_holds_a_vmim(tmp_path, tech, bits, unit_um):
 def test_sweep_is_signed_off():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     cells = {cell["name"] for cell in config["cell"]}
-    assert cells == set(ARRAYS)
+    assert cells == set(CELLS)
+    assert set(ARRAYS) <= cells
     for cell in config["cell"]:
         assert (ROOT / cell["schematic"]).is_file(), cell["name"]

@@ -1,0 +1,4 @@
+* guard_ring_n_3p13x12: ntap guard ring around one probe transistor, the ring ties its NWell
+.subckt guard_ring_n_3p13x12 D G S VDD
+XM1 D G S VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+.ends

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from piers import tech as sg13
 from piers.primitives.cc_cap_array import cc_cap_array
+from piers.primitives.diff_pair import diff_pair
 from piers.primitives.guard_ring import guard_ring
 from piers.tech import gds
 
@@ -36,8 +37,17 @@ RINGS = {
     "guard_ring_n_3p13x12": {"kind": "ntap", "width": 3.13, "height": 12.0},
 }
 
+PAIRS = {
+    "diff_pair": {},
+    # size sweep of the generator
+    "diff_pair_w1p29_l0p13_nf2": {"w": 1.29, "l": 0.13, "fingers": 2, "dummies": 1},
+    "diff_pair_w2_l1_nf4_cc": {"w": 2.0, "l": 1.0, "fingers": 4, "dummies": 1, "pattern": "ABBA"},
+    "diff_pair_w8_l0p35_nf12_cc": {"w": 8.0, "l": 0.35, "fingers": 12, "dummies": 3, "pattern": "ABBA"},
+}
+
 CELLS = {name: functools.partial(cc_cap_array, name=name, **params) for name, params in ARRAYS.items()}
 CELLS.update({name: functools.partial(guard_ring, name=name, **params) for name, params in RINGS.items()})
+CELLS.update({name: functools.partial(diff_pair, name=name, **params) for name, params in PAIRS.items()})
 
 
 def build(cell, folder):

@@ -26,6 +26,31 @@ laygo2 is a laygo2 ``Design`` of templates on placement and routing grids, writt
        ``doc/cc_cap_array.rst``
      - ``netlists/`` under the cell's name
      - laygo2, as above
+   * - ``guard_ring_p``, ``guard_ring_n``
+     - ``piers/primitives/guard_ring.py`` (``kind="ptap"`` or ``"ntap"``, 5 um x 5 um box)
+     - ``netlists/`` under the cell's name
+     - laygo2: the probe transistor is a template instance, the ring is drawn as laygo2 rectangles
+       by ``draw_guard_ring``
+   * - ``guard_ring_p_1p41x2p35`` to ``guard_ring_n_3p13x12``
+     - ``piers/primitives/guard_ring.py``, four boxes listed in ``piers/build.py``
+     - ``netlists/`` under the cell's name
+     - laygo2, as above
+   * - ``diff_pair``
+     - ``piers/primitives/diff_pair.py`` (w = 4 um a finger, l = 0.5 um, 8 fingers a device, 2 dummies
+       an end, interdigitated)
+     - ``netlists/diff_pair.spice``
+     - laygo2: two-finger units placed on the pair's row grid and dummies placed beside them, Via1
+       instances on the columns, gate and Metal2 straps, dummy ties and the ring as laygo2 rectangles
+   * - ``diff_pair_w1p29_l0p13_nf2`` to ``diff_pair_w8_l0p35_nf12_cc``
+     - ``piers/primitives/diff_pair.py``, three sizes listed in ``piers/build.py`` (``_cc`` is
+       common-centroid)
+     - ``netlists/`` under the cell's name
+     - laygo2, as above
+
+A ring cell holds one probe transistor (1 um / 0.13 um, ``sg13_lv_nmos`` in a ptap ring and
+``sg13_lv_pmos`` in an ntap ring) whose body is the ring's net, because LVS refuses a cell whose
+schematic holds no device and a ring alone is a wire. The pair's dummies have every terminal on VSS,
+so LVS drops them and the schematic holds the two devices only.
 
 Leaf cells
 ----------
@@ -48,13 +73,18 @@ These cells are referenced by the laygo2 cells and are not signed off alone.
      - the units and dummies of the other sizes. A dummy grown outward is a rectangular PCell, moved
        by a negative shift (``m`` in the name) on the left and bottom sides of the ring
      - ``klayout.db``
-   * - ``via2`` to ``via4``, ``topvia1``, ``vmim``
+   * - ``sg13_lv_nmos_w{W}_l{L}_ng{N}``, ``sg13_lv_pmos_w{W}_l{L}_ng{N}``
+     - kit PCells ``nmos`` and ``pmos`` through ``piers/tech/pcell.py``, with the gate strap of
+       ``piers/tech/mos.py`` (GatPoly bar, one contact a finger, Metal1 strap below the active area).
+       W is the total width, as in the schematic
+     - ``klayout.db`` (static copy of the PCell plus the drawn strap)
+   * - ``via1`` to ``via4``, ``topvia1``, ``vmim``
      - ``piers/tech/vias.py``
      - ``klayout.db``
 
 Not built yet
 -------------
 
-``diff_pair``, ``cascode_mirror``, ``npn_array``, ``rppd_ladder``, ``guard_ring``, ``strongarm``,
+``cascode_mirror``, ``npn_array``, ``rppd_ladder``, ``strongarm``,
 ``sar_core``, ``sar_logic``, ``sar_adc`` and ``bipolar_frontend`` are not built yet. ``signoff/pending``
 lists each of them.

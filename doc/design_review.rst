@@ -107,8 +107,9 @@ Findings
      - If the list of guarded devices is written where the ring is drawn, a patch that drops the
        ring call drops the list too, and the check passes with nothing to check.
      - The guarded devices come from the schematic, and an empty or missing list fails.
-     - not built yet, carried by ``unbuilt:check/guard_rings`` and
-       ``unbuilt:fault/guard_ring_removed`` (generator patch, GDS deletion, missing schematic)
+     - In ``tests/test_guard_rings.py`` a missing schematic, an empty list and a GDS whose rings
+       ``tests/faults/delete_ring_shapes.py`` deleted all fail the check (``doc/guard_rings.rst``). The
+       generator patch is carried by ``unbuilt:fault/guard_ring_removed``
 
 Second review
 -------------

@@ -6,12 +6,13 @@ BUILD := build
 LAYOUTS := $(BUILD)/gds/built
 SOURCES := $(shell find piers -name '*.py')
 CONFIGS := signoff/primitives.toml signoff/sar_adc.toml
+RING_CELLS ?= diff_pair
 
 # Bench commands under signoff call python3, which must be the environment's.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layouts check test signoff pending lock clean
+.PHONY: all layouts check test signoff pending lock clean check-guard-rings
 
 all: layouts
 
@@ -33,11 +34,17 @@ test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs and the pending list is printed even when one fails.
-check: test all
+check: test all check-guard-rings
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+check-guard-rings: $(LAYOUTS)
+	@test -n "$(strip $(RING_CELLS))" || { echo "check-guard-rings: RING_CELLS names no cell" >&2; exit 1; }
+	@status=0; for cell in $(RING_CELLS); do \
+	$(PYTHON) -m piers.checks.guard_rings $(BUILD)/gds/$$cell.gds netlists/$$cell.spice $$cell || status=1; \
+	done; exit $$status
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -281,3 +281,15 @@ def test_fault_step_deletes_the_ring(tech, tmp_path):
     subprocess.run([sys.executable, str(FAULT), str(layout)], check=True, capture_output=True)
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == FAILED, result.stdout + result.stderr
+
+
+def test_sized_pair_cells_count_as_pairs(tmp_path):
+    netlist = tmp_path / "pairs.spice"
+    netlist.write_text(".subckt diff_pair_w2_l1_nf4_cc D1 G1 D2 G2 S VSS\n"
+                       "XM1 D1 G1 S VSS sg13_lv_nmos w=8u l=1u ng=4 m=1\n"
+                       "XM2 D2 G2 S VSS sg13_lv_nmos w=8u l=1u ng=4 m=1\n.ends\n"
+                       ".subckt diff_pairs D1 G1 D2 G2 S VSS\n"
+                       "XM1 D1 G1 S VSS sg13_lv_nmos w=8u l=1u ng=4 m=1\n.ends\n")
+    assert len(guard_rings.schematic_devices(netlist, "diff_pair_w2_l1_nf4_cc")) == 2
+    with pytest.raises(guard_rings.GuardRingError, match="nothing to check"):
+        guard_rings.check(tmp_path / "none.gds", netlist, "diff_pairs")

@@ -283,8 +283,13 @@ def _expand(subckts, subckt, scope, prefix, in_pair, kit_names, stack, devices):
         if unknown:
             raise GuardRingError(f"{instance.where}: {child.name} has no parameter {', '.join(unknown)}")
         child_scope = {**child.params, **overrides}
-        _expand(subckts, child, child_scope, f"{path}.", in_pair or child.name == PAIR, kit_names,
+        _expand(subckts, child, child_scope, f"{path}.", in_pair or is_pair(child.name), kit_names,
                 stack + [child.name], devices)
+
+
+def is_pair(name):
+    """diff_pair and its sized variants (diff_pair_w2_l1_nf4_cc) are differential pairs."""
+    return name == PAIR or name.startswith(PAIR + "_")
 
 
 def schematic_devices(path, cell, kit=KIT):
@@ -294,7 +299,7 @@ def schematic_devices(path, cell, kit=KIT):
     if top is None:
         raise GuardRingError(f"schematic {path} has no subcircuit {cell}")
     devices = []
-    _expand(subckts, top, dict(top.params), "", top.name == PAIR, kit_devices(kit), [top.name], devices)
+    _expand(subckts, top, dict(top.params), "", is_pair(top.name), kit_devices(kit), [top.name], devices)
     return devices
 
 

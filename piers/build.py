@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from piers import tech as sg13
+from piers.adc.strongarm import strongarm
 from piers.primitives.cc_cap_array import cc_cap_array
 from piers.primitives.diff_pair import diff_pair
 from piers.primitives.guard_ring import guard_ring
@@ -48,6 +49,7 @@ PAIRS = {
 CELLS = {name: functools.partial(cc_cap_array, name=name, **params) for name, params in ARRAYS.items()}
 CELLS.update({name: functools.partial(guard_ring, name=name, **params) for name, params in RINGS.items()})
 CELLS.update({name: functools.partial(diff_pair, name=name, **params) for name, params in PAIRS.items()})
+CELLS["strongarm"] = functools.partial(strongarm, name="strongarm")
 
 
 def build(cell, folder):

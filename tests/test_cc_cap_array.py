@@ -166,7 +166,10 @@ def test_every_mim_holds_a_vmim(tmp_path, tech, bits, unit_um):
 def test_sweep_is_signed_off():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     cells = {cell["name"] for cell in config["cell"]}
-    assert cells == set(CELLS)
+    adc = tomllib.loads((ROOT / "signoff" / "sar_adc.toml").read_text())
+    drawn = {cell["name"] for cell in adc["cell"] if cell["layout"]}
+    assert cells | drawn == set(CELLS)
+    assert not cells & drawn
     assert set(ARRAYS) <= cells
     for cell in config["cell"]:
         assert (ROOT / cell["schematic"]).is_file(), cell["name"]

@@ -46,11 +46,39 @@ laygo2 is a laygo2 ``Design`` of templates on placement and routing grids, writt
        common-centroid)
      - ``netlists/`` under the cell's name
      - laygo2, as above
+   * - ``strongarm``
+     - ``piers/adc/strongarm.py`` (pair of 8 fingers of 4 um / 0.5 um a device, tail 1 um / 0.5 um)
+     - ``netlists/strongarm.spice``, with ``netlists/diff_pair.spice`` by ``.include``
+     - laygo2: the pair is the ``diff_pair`` generator's own design (row, dummies and ptap ring), and
+       the tail and the 20 latch devices are MOS template instances placed in mirrored bays on each
+       side of the pair's centre column. Via1 and Via2 are instances. The Metal2 stubs and lanes, the
+       Metal3 tracks, the guard rings, the VSS bridges and the one pSD over the PMOS row are laygo2
+       rectangles
 
 A ring cell holds one probe transistor (1 um / 0.13 um, ``sg13_lv_nmos`` in a ptap ring and
 ``sg13_lv_pmos`` in an ntap ring) whose body is the ring's net, because LVS refuses a cell whose
 schematic holds no device and a ring alone is a wire. The pair's dummies have every terminal on VSS,
 so LVS drops them and the schematic holds the two devices only.
+
+The comparator stacks four regions from the bottom up. The tail switch sits alone in a ptap ring
+below the pair, and the pair keeps the ring that ``diff_pair`` draws. The latch NMOS row has its own
+ptap ring, and the PMOS row is placed upside down in an ntap ring over one NWell. Metal1 bridges on
+both sides join the three ptap rings, so VSS is one piece of metal, and each PMOS source on VDD reaches the
+ntap ring on Metal1.
+
+Routing uses Metal2 for vertical wires and Metal3 for horizontal tracks, except over the pair, where
+the pair's straps are Metal2 and P, Q and TAIL rise on Metal3. The latch has three channels: the NMOS
+gates below the NMOS row, the drains between the rows and the PMOS gates above the PMOS row. A drain
+shared by both rows sits in the same slot of its bay in each row, so one straight stub joins them.
+Lanes between the bays carry a net from one channel to the next. In the drain channel a net of the
+left half shares its track with its mirror (P with Q, LN with LP), so P and Q, and LN and LP, see the
+same wiring. The cross-coupled nets must cross the axis in the gate channels, where LN and LP (and
+OUTN and OUTP) take different tracks. Their order is reversed between the NMOS and the PMOS gate
+channel to balance the two. CLK runs up both outer edges, so it is symmetric as well.
+
+The cell labels its ports and the inner nets P, Q, LP, LN and TAIL in the top cell, on the drain
+tracks and the TAIL column (Metal3), the pair's gate straps (Metal1, INP and INN) and the ring
+Metal1 (VDD and VSS).
 
 Leaf cells
 ----------
@@ -85,6 +113,5 @@ These cells are referenced by the laygo2 cells and are not signed off alone.
 Not built yet
 -------------
 
-``cascode_mirror``, ``npn_array``, ``rppd_ladder``, ``strongarm``,
-``sar_core``, ``sar_logic``, ``sar_adc`` and ``bipolar_frontend`` are not built yet. ``signoff/pending``
-lists each of them.
+``cascode_mirror``, ``npn_array``, ``rppd_ladder``, ``sar_core``, ``sar_logic``, ``sar_adc`` and
+``bipolar_frontend`` are not built yet. ``signoff/pending`` lists each of them.

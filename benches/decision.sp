@@ -26,5 +26,9 @@ let rise_ns = (t_outp - t_clock2) * 1e9
 let fall_ns = (t_outn - t_clock3) * 1e9
 let decision_ns = max(rise_ns, fall_ns)
 let decision_errors = (outp1 gt mid) + (outp2 lt mid) + (outp3 gt mid)
-print rise_ns fall_ns decision_ns decision_errors
+let start = t_clock2 - 312.5n
+let stop = t_clock2 + 312.5n
+meas tran charge integ i(vdd) from=$&start to=$&stop
+let charge_fc = -charge * 1e15
+print rise_ns fall_ns decision_ns decision_errors charge_fc
 .endc

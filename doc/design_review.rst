@@ -2,10 +2,11 @@ Design review
 =============
 
 This is the project's table of design-review findings on the plan, with the fix we adopted for each
-and the test or run that covers it. The only block built so far is the capacitor array
-(``cc_cap_array``), as the 4-bit primitive ``cc_cap_array_4b``, the 10-bit DAC array
-``cc_cap_array_10b`` and a sweep of ten sizes, with the ``cap_ratio`` bench run by
-``signoff run signoff/primitives.toml``.
+and the test or run that covers it. The blocks built so far are the capacitor array
+(``cc_cap_array``, twelve sizes with the ``cap_ratio`` bench), the guard rings, the differential
+pair with its ``offset`` bench, all signed off by ``signoff run signoff/primitives.toml``, and the
+comparator ``strongarm`` with its ``noise`` and ``decision`` benches in
+``signoff run signoff/sar_adc.toml``.
 Where a test is not built yet, the table names the bench or pending row that will carry it. A fault
 that does not fail on its copy is also recorded here as a listed miss.
 
@@ -48,8 +49,9 @@ Findings
      - On the 300 kohm divider node with about 50 fF, sqrt(kT/C) is 0.3 LSB at 85 degC and
        1.08 V. With the 0.2 LSB target the total is 0.36 LSB against the 0.3 LSB limit.
      - The hold capacitor of finding 1 (at least 1 pF, 0.066 LSB), a separate ENOB term.
-     - not built yet, carried by ``linearity`` with the hold capacitor's kT/C and ``noise``
-       (``unbuilt:cell/sar_core``, ``unbuilt:cell/strongarm``)
+     - The ``noise`` bench drives both comparator inputs from ideal sources and meets 0.182 LSB at
+       worst (``doc/comparator.rst``). The hold capacitor's kT/C is not built yet and is carried by
+       ``linearity`` (``unbuilt:cell/sar_core``)
    * - 4
      - Comparator offset does not cancel in mu
      - moderate
@@ -75,23 +77,32 @@ Findings
        it, so the fault fails only if ``.noise`` is integrated over a fixed window.
      - Bandwidth from the integration time of the same run. The tail patch stays, as a listed
        miss if it passes, and a second patch shrinks the input pair to cut C_P.
-     - not built yet, carried by ``noise`` at tail widths 1, 1/2 and 1/4 and the S-curve on both
-       patches (``unbuilt:fault/comparator_tail_shrunk``, ``unbuilt:fault/comparator_pair_shrunk``)
+     - Listed miss. The ``noise`` bench on extracted netlists at tail widths 1, 1/2 and 1/4 gives
+       0.182, 0.166 and 0.156 LSB at ss_hot (clones of commit 6ca9370, ``doc/comparator.rst``), so the
+       tail patch passes the row. It stays as ``tests/faults/comparator_tail_shrunk.patch`` with an
+       expected failure in ``tests/test_comparator_faults.py``, without a ``[[fault]]`` entry, and
+       ``unbuilt:fault/comparator_tail_shrunk`` stays pending. The pair patch fails the row at
+       0.369 LSB (``signoff run signoff/sar_adc.toml`` at commit 6ca9370). The S-curve was run on the
+       nominal comparator only, not on either patch
    * - 7
      - The worst noise corner is ff_hot, not ss_hot
      - moderate
      - V_THN is lowest at ff and 85 degC, where the noise in LSB is estimated at 1.45 times that
        of ss_hot. A 0.2 LSB target set at ss_hot leaves no margin.
      - The 0.2 LSB design target applies at the worst corner.
-     - not built yet, carried by ``noise`` at all corners (``unbuilt:cell/strongarm``) and the
-       S-curve at the worst one (``unbuilt:bench/trnoise_check``)
+     - ``noise`` at all corners finds ss_hot worst, not ff_hot: 0.182 LSB against 0.171 LSB
+       extracted, because the LSB at ss is 1.05 mV against 1.29 mV. The design meets 0.2 LSB at
+       ss_hot. ``make check-trnoise`` picks the worst corner from the figures and runs the S-curve
+       there (commit 6ca9370, ``doc/comparator.rst``)
    * - 8
      - A 200-decision S-curve cannot hold a 20 % tolerance
      - moderate
      - A probit fit over 200 decisions has about 12 % standard error on sigma, so about one clean
        run in ten fails, and ``trnoise`` does not repeat between runs.
      - At least 1000 decisions, a fixed seed, and a tolerance from the fit's confidence interval.
-     - not built yet, carried by ``unbuilt:bench/trnoise_check`` (20 seeds outside CI, as a score)
+     - ``make check-trnoise``: 1000 decisions, fixed seeds and the 99 % interval of the probit fit.
+       ``trnoise`` itself gave different noise in two runs with one seed, so the sources are the
+       repeatable ``trrandom`` Gaussian. The 20-seed score outside CI has not been run
    * - 9
      - The CI budget does not close
      - moderate
@@ -108,8 +119,9 @@ Findings
        ring call drops the list too, and the check passes with nothing to check.
      - The guarded devices come from the schematic, and an empty or missing list fails.
      - In ``tests/test_guard_rings.py`` a missing schematic, an empty list and a GDS whose rings
-       ``tests/faults/delete_ring_shapes.py`` deleted all fail the check (``doc/guard_rings.rst``). The
-       generator patch is carried by ``unbuilt:fault/guard_ring_removed``
+       ``tests/faults/delete_ring_shapes.py`` deleted all fail the check (``doc/guard_rings.rst``). In
+       ``signoff run signoff/primitives.toml`` at commit 6ca9370 the generator patch and the GDS
+       deletion were both caught by the check's own command
 
 Second review
 -------------
@@ -148,7 +160,8 @@ change that builds the part.
      - One ``trnoise`` current source across each comparator transistor, sized from its noise
        density along the transient, not from ``.noise``. The S-curve sigma is compared with
        ``noise_lsb``.
-     - ``unbuilt:bench/trnoise_check``
+     - built in ``make check-trnoise``, with ``trrandom`` sources sized from each device's ``sid``
+       over the integration window (``doc/comparator.rst``)
    * - 4
      - No bench starts the front end from zero current, a stable state of the PTAT core. Benches
        start from a solved operating point (perhaps with a nodeset), so a start-up device too weak
@@ -221,3 +234,32 @@ Found while building
      - Such units are refused with an error that names M5.f.
      - ``test_largest_unit`` (8.805 um refused), and ``cc_cap_array_2b_u8p8`` clean in DRC at the
        limit at commit bcd1310
+   * - 6
+     - A first comparator schematic drove a NAND SR latch straight from the latch nodes LN and LP.
+       The latch's stored state loaded the two nodes unequally, and a +0.5 mV input at tt
+       regenerated the wrong way (scratch run before the schematic was committed).
+     - Inverters between LN, LP and a NOR SR latch, so both nodes see the same load
+       (``doc/comparator.rst``).
+     - ``decision_errors`` row (0 of three half-LSB decisions that each reverse the last) at every
+       corner in ``signoff run signoff/sar_adc.toml``
+   * - 7
+     - In a scratch S-curve at tt the clock edge fell within rounding of a noise-source breakpoint,
+       ngspice stopped with a time step too small, and the scratch script read decisions from a
+       truncated waveform without noticing.
+     - The check writes every edge on whole picoseconds off the 50 ps noise grid, refuses any
+       ngspice error line, needs a figure for every cycle, and first runs a noiseless sequence that
+       must decide every cycle correctly.
+     - ``tests/test_trnoise.py`` and ``tests/test_spice.py`` (a missing cycle, a garbled figure and
+       a failing deck raise errors), and ``make check-trnoise``
+   * - 8
+     - The sign-off's LVS refuses a cell whose schematic holds no device, so a guard ring alone,
+       which LVS sees as a wire, cannot be signed off.
+     - Each signed-off ring cell holds one small probe transistor whose body is the ring's net
+       (``doc/cells.rst``).
+     - six ring cells clean in DRC, LVS and extraction in ``signoff run signoff/primitives.toml``
+   * - 9
+     - The guard-ring check took only a subcircuit named ``diff_pair`` as a pair, so the sized pair
+       cells (``diff_pair_w2_l1_nf4_cc`` and the others) stopped it with nothing to check.
+     - Subcircuits named ``diff_pair`` or starting with ``diff_pair_`` are pairs.
+     - ``test_sized_pair_cells_count_as_pairs`` and ``make check-guard-rings`` on all four pair
+       cells and ``strongarm``

@@ -28,7 +28,7 @@ def test_shrunk_pair_fails_the_noise_row_on_the_schematic(tmp_path):
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss: a quarter-width tail starves the pair, which raises gm/I and "
-                                       "lengthens the integration, so the noise falls (0.176 LSB at ss_hot on "
+                                       "lengthens the integration, so the noise falls (0.165 LSB at ss_hot on "
                                        "the schematic against 0.203 LSB nominal) and the fault is not caught")
 def test_shrunk_tail_fails_the_noise_row_on_the_schematic(tmp_path):
     assert worst_noise(patched(tmp_path, "comparator_tail_shrunk.patch"), tmp_path / "runs") > NOISE_LIMIT

@@ -1,0 +1,271 @@
+Comparator
+==========
+
+The comparator ``strongarm`` is a StrongARM latch with an NMOS input pair, followed by two inverters
+and a NOR SR latch. OUTP goes high after a decision with INP above INN and holds its value while the
+clock is low. The schematic is ``netlists/strongarm.spice`` and the generator is
+``piers/adc/strongarm.py``.
+
+Design
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size (W / L, um)
+     - Role
+   * - ``Xpair`` (``diff_pair``)
+     - 8 fingers of 4 / 0.5 a side
+     - input pair; its drain capacitance is most of the integration capacitance on P and Q
+   * - ``XM0``
+     - 1 / 0.5
+     - tail switch on CLK
+   * - ``XM3``, ``XM4``
+     - 2 / 0.13
+     - cross-coupled NMOS, sources on P and Q
+   * - ``XM5``, ``XM6``
+     - 2 / 0.13
+     - cross-coupled PMOS
+   * - ``XM7`` to ``XM10``
+     - 1 / 0.13
+     - reset of P, Q, LN and LP while CLK is low
+   * - ``XM11`` to ``XM14``
+     - 1 / 0.13 and 0.5 / 0.13
+     - inverters from LN and LP to S and R
+   * - ``XM15`` to ``XM22``
+     - 1 / 0.13 and 0.5 / 0.13
+     - NOR SR latch driving OUTP and OUTN
+
+The tail is deliberately small. It starves the pair into weak inversion (gm/I near 18 /V at tt), so
+each unit of charge on P and Q carries more signal, and it lengthens the integration. Both lower the
+input-referred noise, which is why the tail fault below is a listed miss.
+
+The inverters keep the SR latch off the regeneration nodes. A first schematic drove a NAND latch from
+LN and LP directly. Its state loaded the two nodes unequally through the latch's gate-drain
+capacitance, and a +0.5 mV input at tt regenerated the wrong way (a scratch run before the schematic
+was committed). With the inverters both nodes see the same load whatever the stored decision.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - INP, INN
+     - input
+     - DAC top plate and hold capacitor, near VDD/2
+   * - CLK
+     - input
+     - high to evaluate, low to reset
+   * - OUTP, OUTN
+     - output
+     - decision, held through the reset phase
+   * - VDD, VSS
+     - supply
+     -
+
+The layout also labels P, Q, LP, LN and TAIL in the top cell, because the noise bench drives P and Q
+and probes LP and LN by name. ``doc/cells.rst`` describes the floorplan.
+
+Noise bench
+-----------
+
+``benches/noise.sp`` prints ``noise_lsb`` for the specification's noise row at every corner, on the
+extracted netlist. It instantiates the comparator twice.
+
+- The timed copy gets one clock edge with both inputs at VDD/2. The integration time T_int runs from
+  CLK crossing VDD/2 to the common mode of LP and LN falling 50 mV below VDD. That is when the
+  cross-coupled NMOS devices turn on and regeneration takes over. The bench also averages the voltage
+  of P over the same window.
+- The held copy has CLK high and P and Q held at that average voltage by DC sources. H elements turn
+  the source currents into the output voltage, so ``.noise`` sees the differential charge current
+  into P and Q, which is what the integration accumulates. INP is the input source, so
+  ``inoise_total`` is the input-referred noise.
+- The noise is integrated from 100 kHz to 1/(2 T_int), the noise bandwidth of an integration over
+  T_int. Flicker noise below 100 kHz changes little within one conversion and acts like offset.
+- ``noise_lsb`` is the rms voltage divided by k_min = 0.9 and by the LSB at the corner's supply,
+  VDD/1024. The ``linearity`` bench of ``sar_core`` will hold k to 0.9 or more.
+
+Results from ``signoff run signoff/sar_adc.toml`` at commit 6ca9370 (extracted, ``parasitics = "c"``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T_int (ps)
+     - Input-referred (uV rms)
+     - ``noise_lsb``
+   * - tt
+     - 429
+     - 161.4
+     - 0.153
+   * - ss_cold
+     - 662
+     - 116.9
+     - 0.123
+   * - ss_hot
+     - 729
+     - 172.4
+     - 0.182
+   * - ff_cold
+     - 265
+     - 136.8
+     - 0.118
+   * - ff_hot
+     - 338
+     - 198.7
+     - 0.171
+
+The worst corner is ss_hot at 0.182 LSB, inside the 0.2 LSB design target and the 0.3 LSB limit.
+The plan expected ff_hot. ff_hot does have the largest noise in volts, but its LSB is 1.29 mV against
+1.05 mV at ss, which puts ss_hot 6 % higher in LSB. On the schematic, without wiring capacitance on P
+and Q, ss_hot gives 0.203 LSB.
+
+Decision bench
+--------------
+
+``benches/decision.sp`` runs the comparator at the 1.6 MHz clock with -0.5, +0.5 and -0.5 LSB at the
+corner's supply, so each half-LSB decision reverses the previous one. It prints the time from the
+clock edge to OUTP or OUTN crossing VDD/2 and the number of wrong decisions, with the project's rows
+``decision_time`` (150 ns) and ``decision_errors`` (0). It also prints the supply charge of the
+clock period in which OUTP rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Decision (ns)
+     - Charge (fC a decision)
+   * - tt
+     - 1.59
+     - 245
+   * - ss_cold
+     - 2.60
+     - 177
+   * - ss_hot
+     - 2.72
+     - 209
+   * - ff_cold
+     - 0.97
+     - 292
+   * - ff_hot
+     - 1.18
+     - 341
+
+These figures come from ``signoff sim signoff/sar_adc.toml decision`` on the working tree after
+commit 6ca9370, which added the charge figure. At ten decisions a conversion and 100 kS/s the
+comparator draws 0.25 uA at tt and 0.34 uA at ff_hot, above the 0.2 uA line of the plan's supply
+budget. The supply row itself (10 uA) is judged on ``sar_adc`` by the ``conversion`` bench.
+
+S-curve check
+-------------
+
+``make check-trnoise`` (``piers/bench/trnoise.py``) checks the noise figure with a second method. It
+runs ``benches/noise.sp`` on the schematic at every corner and picks the corner with the largest
+``noise_lsb``. Then, at tt and at that corner:
+
+1. A noiseless transient of one clock edge at VDD/2 gives each transistor's own drain-current noise
+   density, the model's ``sid``, averaged over the integration window. The figure of ``.noise`` is
+   not used to size anything.
+2. A random current source is placed across drain and source of each of the 23 transistors. It is
+   ngspice's Gaussian ``trrandom`` source, held for 50 ps, whose one-sided density is
+   2 sigma^2 x 50 ps. A calibration deck (1 uA into 1 pF with 100 kohm) gave 0.996 mV rms against
+   1.000 mV by hand. ``trnoise`` was tried first, but two runs with the same seed gave 1.04 mV and
+   0.99 mV in the same deck, so it cannot give a fixed-seed check.
+3. A noiseless run of eight cycles that alternate 5 mV and a tenth of sigma, in both signs, must
+   decide every cycle correctly. It shows that the 4 ns test clock (2.4 ns high) resets the latch
+   fully and leaves time to decide.
+4. The S-curve is 1000 decisions, 40 at each of 25 levels from -3 to +3 sigma in a fixed shuffled
+   order, in eight runs with seeds 100 to 107. OUTP is read after each clock edge.
+5. A probit fit by maximum likelihood (``piers/bench/probit.py``) gives sigma and its 99 %
+   interval. The check fails when the ``.noise`` figure lies outside the interval.
+6. The ``.noise`` figure is also compared with the first-order estimate
+   4kT gamma / ((gm/I) C_P V_THN). gamma is the pair device's ``sid`` over 4kT gm, gm/I is averaged
+   over the window, C_P is the charge taken from P over its voltage drop, and V_THN is the threshold
+   of ``XM3`` with its source on P. The ratio must lie between 1/sqrt(2) and sqrt(2), which catches
+   a factor of 2 in either direction.
+
+Results of ``make check-trnoise`` at commit 6ca9370 (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``.noise`` (uV)
+     - S-curve (uV)
+     - 99 % interval (uV)
+     - Hand estimate (uV)
+     - ``.noise`` / hand
+   * - tt
+     - 170.8
+     - 180.7
+     - 159.0 to 209.4
+     - 228.8
+     - 0.75
+   * - ss_hot
+     - 192.9
+     - 193.0
+     - 169.4 to 224.3
+     - 242.6
+     - 0.80
+
+The hand estimate is 25 % to 33 % above ``.noise``. The two use different operating points. The
+hand terms are averaged over the transient's window, where a pair device carries 39 uA at tt, and
+``.noise`` uses the held operating point. The check takes about
+1.5 minutes on eight cores. The sources are fixed for the whole transient, so a device's noise in
+the reset and regeneration phases is sized from its integration-phase density. The devices that
+matter in those phases carry almost no density in the window (``XM3`` to ``XM10``), so the S-curve
+leaves their noise out.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Patch
+     - Result at commit 6ca9370
+   * - input pair shrunk to 2 fingers a side
+     - ``tests/faults/comparator_pair_shrunk.patch``
+     - caught by the noise row, 0.369 LSB at ss_hot, two corners over 0.3 LSB
+   * - tail shrunk to a quarter
+     - ``tests/faults/comparator_tail_shrunk.patch``
+     - listed miss, 0.156 LSB at ss_hot, no ``[[fault]]`` entry
+
+The tail was run at three widths with the noise bench on extracted netlists (``signoff sim
+signoff/sar_adc.toml noise`` in clones of commit 6ca9370 with the tail and its schematic changed):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail (um)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 1
+     - 0.153
+     - 0.123
+     - 0.182
+     - 0.118
+     - 0.171
+   * - 0.5
+     - 0.138
+     - 0.112
+     - 0.166
+     - 0.106
+     - 0.155
+   * - 0.25
+     - 0.127
+     - 0.105
+     - 0.156
+     - 0.096
+     - 0.148
+
+The noise falls at every corner as the tail shrinks, as the first-order analysis predicts. The
+comparator is not made noisier to catch it. The patch stays, and
+``tests/test_comparator_faults.py`` runs it on the schematic as an expected failure, so the miss is
+printed by every test run. ``unbuilt:fault/comparator_tail_shrunk`` stays in ``signoff/pending``.

@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine, from the repository root, with no
 
 ```sh
 make          # builds every layout, netlist and view into build/
-make check    # unit tests, make, the guard-ring check, signoff run on every configuration, then prints signoff/pending
+make check    # unit tests, make, the guard-ring and S-curve checks, signoff run on every configuration, then prints signoff/pending
 ```
 
 The first `make` creates the virtual environment `.venv` with the system's site packages (for the
@@ -54,10 +54,13 @@ and via cells in by name.
 | Folder | Contents |
 | --- | --- |
 | `piers/tech` | SG13G2 layer table (read from the kit), manufacturing grid, PCell bridge, via cells, laygo2 grids and templates, GDS writer |
-| `piers/primitives` | primitive generators (`cc_cap_array`) and the DAC bank definitions (`banks.py`) |
-| `piers/bench` | bench commands that signoff runs on extracted netlists |
+| `piers/primitives` | primitive generators (`cc_cap_array`, `guard_ring`, `diff_pair`) and the DAC bank definitions (`banks.py`) |
+| `piers/adc` | ADC generators, so far the comparator (`strongarm`, `doc/comparator.rst`) |
+| `piers/bench` | bench commands that signoff runs on extracted netlists, and the comparator's S-curve check (`make check-trnoise`) |
+| `piers/spice.py` | ngspice runs of the project's own checks at the sign-off corners |
 | `piers/checks` | own layout checks, so far the guard-ring check (`doc/guard_rings.rst`) |
 | `netlists/` | schematics, one SPICE subcircuit a cell, written apart from the generators |
+| `benches/` | ngspice decks that signoff runs (`noise`, `decision`, `offset`) |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `doc/` | design notes, cell table, design-review table, flow times |
-| `tests/` | unit tests |
+| `tests/` | unit tests, `tests/cases/` for own inputs, `tests/faults/` for fault patches and build steps |

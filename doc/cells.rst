@@ -48,12 +48,19 @@ laygo2 is a laygo2 ``Design`` of templates on placement and routing grids, writt
      - laygo2, as above
    * - ``strongarm``
      - ``piers/adc/strongarm.py`` (pair of 8 fingers of 4 um / 0.5 um a device, tail 1 um / 0.5 um)
-     - ``netlists/strongarm.spice``, with ``netlists/diff_pair.spice`` by ``.include``
+     - ``netlists/strongarm.spice``, with ``netlists/diff_pair.spice`` and
+       ``netlists/strongarm_latch.spice`` by ``.include``
      - laygo2: the pair is the ``diff_pair`` generator's own design (row, dummies and ptap ring), and
        the tail and the 20 latch devices are MOS template instances placed in mirrored bays on each
        side of the pair's centre column. Via1 and Via2 are instances. The Metal2 stubs and lanes, the
        Metal3 tracks, the guard rings, the VSS bridges and the one pSD over the PMOS row are laygo2
        rectangles
+   * - ``strongarm_nf4_t2``, ``strongarm_w2_l1_nf2``
+     - ``piers/adc/strongarm.py``, the size sweep listed in ``piers/build.py`` (4 fingers with a 2 um tail,
+       and 2 fingers of 2 um / 1 um)
+     - ``netlists/`` under the cell's name, each with its own pair subcircuit and
+       ``netlists/strongarm_latch.spice``
+     - laygo2, as ``strongarm``
 
 A ring cell holds one probe transistor (1 um / 0.13 um, ``sg13_lv_nmos`` in a ptap ring and
 ``sg13_lv_pmos`` in an ntap ring) whose body is the ring's net, because LVS refuses a cell whose

@@ -4,7 +4,10 @@ Comparator
 The comparator ``strongarm`` is a StrongARM latch with an NMOS input pair, followed by two inverters
 and a NOR SR latch. OUTP goes high after a decision with INP above INN and holds its value while the
 clock is low. The schematic is ``netlists/strongarm.spice`` and the generator is
-``piers/adc/strongarm.py``.
+``piers/adc/strongarm.py``. The latch devices ``XM3`` to ``XM22`` form the subcircuit
+``strongarm_latch`` (``netlists/strongarm_latch.spice``), which the two cells of the generator's size
+sweep (``strongarm_nf4_t2`` and ``strongarm_w2_l1_nf2``) share. Those are signed off for DRC, LVS and
+extraction only.
 
 Design
 ------

@@ -50,6 +50,12 @@ CELLS = {name: functools.partial(cc_cap_array, name=name, **params) for name, pa
 CELLS.update({name: functools.partial(guard_ring, name=name, **params) for name, params in RINGS.items()})
 CELLS.update({name: functools.partial(diff_pair, name=name, **params) for name, params in PAIRS.items()})
 CELLS["strongarm"] = functools.partial(strongarm, name="strongarm")
+COMPARATORS = {
+    # size sweep of the generator, signed off with the ADC
+    "strongarm_nf4_t2": {"fingers": 4, "tail_w": 2.0},
+    "strongarm_w2_l1_nf2": {"fingers": 2, "w": 2.0, "l": 1.0},
+}
+CELLS.update({name: functools.partial(strongarm, name=name, **params) for name, params in COMPARATORS.items()})
 
 
 def build(cell, folder):

@@ -195,16 +195,15 @@ def test_missing_or_unreadable_schematic(tech, tmp_path, capsys):
     assert code == CANNOT_RUN and "cannot be read" in text
 
 
-def test_empty_device_list(tech, tmp_path, capsys):
-    layout = write(tmp_path, "mirror", pair(tech))
-    code, text = run(capsys, layout, CASES / "guard_no_pair.spice", "mirror")
-    assert code == CANNOT_RUN and "nothing to check" in text
-
-
-def test_garbled_line(tech, tmp_path, capsys):
-    layout = write(tmp_path, "diff_pair", pair(tech))
-    code, text = run(capsys, layout, CASES / "guard_garbled.spice", "diff_pair")
-    assert code == CANNOT_RUN and "guard_garbled.spice:5: cannot read '2x'" in text
+@pytest.mark.parametrize("cell, case, message", [
+    ("mirror", "guard_no_pair.spice", "nothing to check"),  # empty device list
+    ("diff_pair", "guard_garbled.spice", "guard_garbled.spice:5: cannot read '2x'"),
+    ("strongarm", "guard_nmos_pair.spice", "no subcircuit strongarm"),
+])
+def test_schematic_that_cannot_be_checked(tech, tmp_path, capsys, cell, case, message):
+    layout = write(tmp_path, cell, pair(tech))
+    code, text = run(capsys, layout, CASES / case, cell)
+    assert code == CANNOT_RUN and message in text
 
 
 def test_missing_layout(tmp_path, capsys):
@@ -219,12 +218,6 @@ def test_unreadable_layout_and_wrong_top_cell(tech, tmp_path, capsys):
     layout = write(tmp_path, "other", pair(tech))
     code, text = run(capsys, layout, CASES / "guard_nmos_pair.spice", "diff_pair")
     assert code == CANNOT_RUN and "no top cell named diff_pair" in text
-
-
-def test_schematic_without_cell(tech, tmp_path, capsys):
-    layout = write(tmp_path, "strongarm", pair(tech))
-    code, text = run(capsys, layout, CASES / "guard_nmos_pair.spice", "strongarm")
-    assert code == CANNOT_RUN and "no subcircuit strongarm" in text
 
 
 @pytest.mark.parametrize("old, new, message", [

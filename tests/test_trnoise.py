@@ -13,9 +13,10 @@ def test_every_transistor_of_the_comparator_gets_a_source():
     assert (paths["xpair.xm1"].drain, paths["xpair.xm1"].source) == ("xdut.p", "xdut.tail")
     assert (paths["xpair.xm2"].drain, paths["xpair.xm2"].source) == ("xdut.q", "xdut.tail")
     assert (paths["xm0"].drain, paths["xm0"].source) == ("xdut.tail", "0")
-    assert paths["xm5"].source == "VDD"
+    assert paths["xlatch.xm5"].source == "VDD"
+    assert (paths["xlatch.xm3"].drain, paths["xlatch.xm3"].source) == ("xdut.ln", "xdut.p")
     assert paths["xpair.xm1"].probe("xdut", "sid") == "@n.xdut.xpair.xm1.nsg13_lv_nmos[sid]"
-    assert paths["xm7"].probe("xdut", "sid") == "@n.xdut.xm7.nsg13_lv_pmos[sid]"
+    assert paths["xlatch.xm7"].probe("xdut", "sid") == "@n.xdut.xlatch.xm7.nsg13_lv_pmos[sid]"
 
 
 def test_missing_schematic_fails(tmp_path):
@@ -74,7 +75,7 @@ def test_hand_estimate_by_hand():
     corner = spice.Corner("tt", "tt", 1.2, 27)
     kt = trnoise.BOLTZMANN * 300.15
     devices = trnoise.transistors()
-    pair = next(index for index, device in enumerate(devices) if device.path == "xpair.xm1")
+    pair = next(index for index, device in enumerate(devices) if device.path == trnoise.PAIR_DEVICE)
     densities = [0.0] * len(devices)
     densities[pair] = 4 * kt * 1e-3  # gamma 1 at gm 1 mS
     figures = {"gm_pair": 1e-3, "ids_pair": 50e-6, "c_p": 25e-15, "vth_latch": 0.5}

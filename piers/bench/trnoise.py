@@ -25,6 +25,8 @@ PORTS = {"INP": "INP", "INN": "INN", "CLK": "CLK", "OUTP": "OUTP", "OUTN": "OUTN
 KIT_MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 BOLTZMANN = 1.380649e-23
 K_MIN = 0.9
+PAIR_DEVICE = "xpair.xm1"  # integrates on P
+LATCH_DEVICE = "xlatch.xm3"  # turns on when P has fallen by its threshold
 
 # S-CURVE TIMING (ps)
 # Times are whole picoseconds off the 50 ps noise grid, because an edge that falls within rounding of a
@@ -163,8 +165,8 @@ def operating_deck(corner, devices, schematic=SCHEMATIC):
     """One clock edge at VDD/2: noise densities of every device over the integration window, and the hand terms."""
     measures = [f"meas tran sid_{index} avg {device.probe('xdut', 'sid')} from=$&t_clock to=$&t_end"
                 for index, device in enumerate(devices)]
-    pair = next(device for device in devices if device.path.endswith("xm1") and "xpair" in device.path)
-    latch = next(device for device in devices if device.path == "xm3")
+    pair = next(device for device in devices if device.path == PAIR_DEVICE)
+    latch = next(device for device in devices if device.path == LATCH_DEVICE)
     saves = " ".join([device.probe("xdut", "sid") for device in devices] +
                      [pair.probe("xdut", name) for name in ("ids", "gm")] + [latch.probe("xdut", "vth")])
     return f"""* operating point of {CELL} at {corner.name}
@@ -210,7 +212,7 @@ def operating(corner, devices, folder, schematic=SCHEMATIC):
 def hand_sigma(corner, figures, densities, devices):
     """4 k T gamma / ((gm/I) C_P V_THN), with gamma from the pair device's own density."""
     kt = BOLTZMANN * (corner.temp + 273.15)
-    pair = next(index for index, device in enumerate(devices) if device.path.endswith("xm1") and "xpair" in device.path)
+    pair = next(index for index, device in enumerate(devices) if device.path == PAIR_DEVICE)
     gamma = densities[pair] / (4 * kt * figures["gm_pair"])
     gm_over_i = figures["gm_pair"] / figures["ids_pair"]
     variance = 4 * kt * gamma / (gm_over_i * figures["c_p"] * figures["vth_latch"])

@@ -156,8 +156,7 @@ clock period in which OUTP rises.
      - 1.18
      - 341
 
-These figures come from ``signoff sim signoff/sar_adc.toml decision`` on the working tree after
-commit 6ca9370, which added the charge figure. At ten decisions a conversion and 100 kS/s the
+These figures come from ``signoff sim signoff/sar_adc.toml decision`` at commit 4d3ed7b. At ten decisions a conversion and 100 kS/s the
 comparator draws 0.25 uA at tt and 0.34 uA at ff_hot, above the 0.2 uA line of the plan's supply
 budget. The supply row itself (10 uA) is judged on ``sar_adc`` by the ``conversion`` bench.
 

@@ -107,3 +107,9 @@ def test_settle_sequence_alternates():
     values = trnoise.settle_inputs(100e-6)
     assert [value > 0 for value in values] == [True, False, False, True, True, False, False, True]
     assert min(abs(value) for value in values) == pytest.approx(10e-6)
+
+
+@pytest.mark.parametrize("ratio, inside", [(1.41, True), (1.42, False), (0.71, True), (0.70, False)])
+def test_hand_ratio_just_inside_and_past_each_bound(ratio, inside):
+    text = trnoise.report(_result(200e-6, 200e-6 / ratio, 180e-6, 220e-6))
+    assert ("within" in text) == inside and ("OUTSIDE" in text) != inside

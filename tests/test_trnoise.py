@@ -113,3 +113,14 @@ def test_settle_sequence_alternates():
 def test_hand_ratio_just_inside_and_past_each_bound(ratio, inside):
     text = trnoise.report(_result(200e-6, 200e-6 / ratio, 180e-6, 220e-6))
     assert ("within" in text) == inside and ("OUTSIDE" in text) != inside
+
+
+def test_include_loop_and_double_definition_fail(tmp_path):
+    (tmp_path / "a.spice").write_text('.include "b.spice"\n')
+    (tmp_path / "b.spice").write_text('.include "a.spice"\n')
+    with pytest.raises(trnoise.CheckError, match="includes itself"):
+        trnoise.transistors(tmp_path / "a.spice")
+    (tmp_path / "c.spice").write_text(".subckt strongarm INP INN CLK OUTP OUTN VDD VSS\n.ends\n"
+                                      ".subckt strongarm INP INN CLK OUTP OUTN VDD VSS\n.ends\n")
+    with pytest.raises(trnoise.CheckError, match="defined twice"):
+        trnoise.transistors(tmp_path / "c.spice")

@@ -6,13 +6,11 @@ python -m piers.bench.trnoise [--corner NAME ...] [--folder build/trnoise]
 import argparse
 import math
 import random
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 
 from piers import spice
 from piers.bench import probit
@@ -24,7 +22,6 @@ CELL = "strongarm"
 PORTS = {"INP": "INP", "INN": "INN", "CLK": "CLK", "OUTP": "OUTP", "OUTN": "OUTN", "VDD": "VDD", "VSS": "0"}
 KIT_MOS = {"sg13_lv_nmos": "nsg13_lv_nmos", "sg13_lv_pmos": "nsg13_lv_pmos"}
 BOLTZMANN = 1.380649e-23
-K_MIN = 0.9
 PAIR_DEVICE = "xpair.xm1"  # integrates on P
 LATCH_DEVICE = "xlatch.xm3"  # turns on when P has fallen by its threshold
 
@@ -62,12 +59,10 @@ class Transistor:
 
 # SCHEMATIC
 
-def _cards(path, seen=None):
-    seen = set() if seen is None else seen
-    path = Path(path)
-    if path in seen:
+def _cards(path, stack=()):
+    path = Path(path).resolve()
+    if path in stack:
         raise CheckError(f"{path} includes itself")
-    seen.add(path)
     if not path.is_file():
         raise CheckError(f"schematic {path} is missing")
     lines = []
@@ -81,7 +76,7 @@ def _cards(path, seen=None):
             lines[-1] += " " + line[1:]
         elif line.lower().startswith(".include"):
             name = line.split(None, 1)[1].strip().strip("\"'")
-            lines += _cards(path.parent / name, seen)
+            lines += _cards(path.parent / name, (*stack, path))
         else:
             lines.append(line)
     return lines
@@ -97,6 +92,8 @@ def read_subckts(path):
             if current is not None or len(words) < 2:
                 raise CheckError(f"{path}: unexpected line {line!r}")
             current = words[1].lower()
+            if current in subckts:
+                raise CheckError(f"{path}: subcircuit {current} is defined twice")
             subckts[current] = ([word.upper() for word in words[2:] if "=" not in word], [])
         elif keyword == ".ends":
             if current is None:

@@ -14,8 +14,9 @@ The check runs on one cell at a time:
    python -m piers.checks.guard_rings build/gds/diff_pair.gds netlists/diff_pair.spice diff_pair
    make check-guard-rings RING_CELLS="diff_pair strongarm"
 
-``make check-guard-rings`` runs it on every cell of ``RING_CELLS`` (default ``diff_pair``) after the
-layouts are built, and ``make check`` depends on it. It can also be called from Python as
+``make check-guard-rings`` runs it on every cell of ``RING_CELLS`` (by default the four pair cells and
+the three comparators) after the layouts are built, and ``make check`` depends on it. It can also be
+called from Python as
 ``check(layout, schematic, cell)``, which returns a report or raises ``GuardRingError``.
 
 .. list-table::
@@ -39,7 +40,8 @@ The hierarchy is expanded from the named cell down, and these devices need a rin
 
 - every ``npn13G2``, at any depth
 - every ``sg13_lv_nmos``, ``sg13_lv_pmos``, ``sg13_hv_nmos`` and ``sg13_hv_pmos`` inside an instance of
-  ``diff_pair`` at any depth, or anywhere below the cell when the cell is ``diff_pair`` itself
+  a pair subcircuit at any depth, or anywhere below the cell when the cell is a pair itself. A pair
+  subcircuit is named ``diff_pair`` or starts with ``diff_pair_`` (``diff_pair_w4_l0p5_nf4``)
 
 For each device we record the model, the total width ``w``, the length ``l``, the finger count ``ng``
 (default 1) and ``m`` (default 1). A MOS device must give ``w`` and ``l``. For ``npn13G2`` the finger

@@ -40,7 +40,8 @@ Design
      - 1 / 0.13 and 0.5 / 0.13
      - NOR SR latch driving OUTP and OUTN
 
-The tail is deliberately small. It starves the pair into weak inversion (gm/I near 18 /V at tt), so
+The tail is deliberately small. It starves the pair into weak inversion (gm/I near 18 /V at tt, from
+0.72 mS at 39 uA in the operating-point run of ``make check-trnoise`` at commit 6ca9370), so
 each unit of charge on P and Q carries more signal, and it lengthens the integration. Both lower the
 input-referred noise, which is why the tail fault below is a listed miss.
 
@@ -214,8 +215,8 @@ Results of ``make check-trnoise`` at commit 6ca9370 (schematic):
 
 The hand estimate is 25 % to 33 % above ``.noise``. The two use different operating points. The
 hand terms are averaged over the transient's window, where a pair device carries 39 uA at tt, and
-``.noise`` uses the held operating point. The check takes about
-1.5 minutes on eight cores. The sources are fixed for the whole transient, so a device's noise in
+``.noise`` uses the held operating point. The check took 59 s on eight cores at commit 1ce00b3
+(``doc/flow_times.rst``). The sources are fixed for the whole transient, so a device's noise in
 the reset and regeneration phases is sized from its integration-phase density. The devices that
 matter in those phases carry almost no density in the window (``XM3`` to ``XM10``), so the S-curve
 leaves their noise out.

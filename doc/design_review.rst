@@ -241,7 +241,7 @@ Found while building
      - Inverters between LN, LP and a NOR SR latch, so both nodes see the same load
        (``doc/comparator.rst``).
      - ``decision_errors`` row (0 of three half-LSB decisions that each reverse the last) at every
-       corner in ``signoff run signoff/sar_adc.toml``
+       corner in ``signoff run signoff/sar_adc.toml``, run by ``.ci/run`` at commit b331121
    * - 7
      - In a scratch S-curve at tt the clock edge fell within rounding of a noise-source breakpoint,
        ngspice stopped with a time step too small, and the scratch script read decisions from a
@@ -256,7 +256,8 @@ Found while building
        which LVS sees as a wire, cannot be signed off.
      - Each signed-off ring cell holds one small probe transistor whose body is the ring's net
        (``doc/cells.rst``).
-     - six ring cells clean in DRC, LVS and extraction in ``signoff run signoff/primitives.toml``
+     - six ring cells clean in DRC, LVS and extraction in ``signoff run signoff/primitives.toml``, run
+       by ``.ci/run`` at commit b331121
    * - 9
      - The guard-ring check took only a subcircuit named ``diff_pair`` as a pair, so the sized pair
        cells (``diff_pair_w2_l1_nf4_cc`` and the others) stopped it with nothing to check.

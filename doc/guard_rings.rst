@@ -111,7 +111,8 @@ for each npn13G2, and it passes when the layout holds at least that many guarded
 Extra fingers of other sizes, guarded or not, do not matter.
 
 One line is printed for each group, with the needed, guarded and drawn counts and the centres (um) of
-the unguarded fingers of that size, and a summary line closes the report:
+the unguarded fingers of that size, and a summary line closes the report. The lines below are those
+of ``test_needed_size_outside_ring_fails``, where one device of the pair sits outside the ring:
 
 .. code-block:: text
 

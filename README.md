@@ -58,6 +58,7 @@ and via cells in by name.
 | `piers/adc` | ADC generators, so far the comparator (`strongarm`, `doc/comparator.rst`) |
 | `piers/bench` | bench commands that signoff runs on extracted netlists, and the comparator's S-curve check (`make check-trnoise`) |
 | `piers/spice.py` | ngspice runs of the project's own checks at the sign-off corners |
+| `piers/model` | behavioural models, so far the SAR conversion loop with DNL, INL and ENOB (`doc/sar_model.rst`) |
 | `piers/checks` | own layout checks, so far the guard-ring check (`doc/guard_rings.rst`) |
 | `netlists/` | schematics, one SPICE subcircuit a cell, written apart from the generators |
 | `benches/` | ngspice decks that signoff runs (`noise`, `decision`, `offset`) |

@@ -1,0 +1,21 @@
+* vcm_buffer: class-AB source follower that holds VCM, and the top-plate and hold switches to VCM
+* GN and GP come from the divider taps. MN1 and MP1 set the quiescent current of MN2 and MP2 (1:4).
+* The PMOS bodies sit on their sources, which brings VSG of the PMOS near VGS of the NMOS.
+
+.subckt vcm_buffer TOP HOLD SMPT GN GP VCM VDD VSS
+* bias diodes and followers
+XMN1 GN GN M VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
+XMP1 GP GP M M sg13_lv_pmos w=10u l=1u ng=2 m=1
+XMN2 VDD GN VCM VSS sg13_lv_nmos w=4u l=1u ng=4 m=1
+XMP2 VSS GP VCM VCM sg13_lv_pmos w=40u l=1u ng=8 m=1
+* switch control buffers
+XN1 STN SMPT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XP1 STN SMPT VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+XN2 ST STN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XP2 ST STN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+* top plate and hold capacitor to VCM, hold switch scaled with the capacitance
+XNT TOP ST VCM VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+XPT TOP STN VCM VDD sg13_lv_pmos w=32u l=0.13u ng=8 m=1
+XNH HOLD ST VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+XPH HOLD STN VCM VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+.ends vcm_buffer

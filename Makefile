@@ -12,7 +12,7 @@ RING_CELLS ?= diff_pair diff_pair_w1p29_l0p13_nf2 diff_pair_w2_l1_nf4_cc diff_pa
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layouts check test signoff pending lock clean check-guard-rings check-trnoise
+.PHONY: all layouts check test signoff pending lock clean check-guard-rings check-trnoise mc
 
 all: layouts
 
@@ -49,6 +49,12 @@ check-guard-rings: $(LAYOUTS)
 # S-curve of the comparator with a noise source across every transistor, at tt and the worst .noise corner
 check-trnoise: $(INSTALLED)
 	$(PYTHON) -m piers.bench.trnoise --folder $(BUILD)/trnoise
+
+# More mismatch samples of the linearity bench on the extracted sar_core, outside CI
+SAMPLES ?= 200
+mc: all
+	@test "$(SAMPLES)" -ge 2 2>/dev/null || { echo "mc: SAMPLES must be a whole number of 2 or more, not '$(SAMPLES)'" >&2; exit 1; }
+	signoff sim signoff/sar_adc.toml linearity --samples $(SAMPLES)
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

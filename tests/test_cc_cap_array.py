@@ -173,3 +173,27 @@ def test_sweep_is_signed_off():
     assert set(ARRAYS) <= cells
     for cell in config["cell"]:
         assert (ROOT / cell["schematic"]).is_file(), cell["name"]
+
+
+def test_top_exit_needs_the_dummy_ring():
+    with pytest.raises(ArrayError, match="dummy ring"):
+        cc_cap_array(bits=4, dummy_ring=False, top_exit=True)
+    with pytest.raises(ArrayError, match="top_exit"):
+        cc_cap_array(bits=4, top_exit="yes")
+
+
+def test_top_exit_strap_passes_the_ring_and_the_frame():
+    design, facts = cc_cap_array(bits=4, top_exit=True, name="exit_test")
+    (x0, y0), (x1, y1) = facts["top_exit"]
+    straps = [rect for rect in design.rects.values() if rect.layer[0] == "TopMetal1" and rect.netname == "TOP"]
+    assert len(straps) == 2
+    frame_top = max(int(rect.xy[1][1]) for rect in design.rects.values() if rect.layer[0] == "Metal5")
+    assert y1 > frame_top
+    ring = [rect for rect in design.rects.values() if rect.layer[0] == "TopMetal1" and rect.netname == "VSS"]
+    for rect in ring:
+        (rx0, ry0), (rx1, ry1) = rect.xy.tolist()
+        if ry1 > y0 and ry0 < y1:
+            assert rx1 + 1640 <= x0 or rx0 - 1640 >= x1
+    ties = [inst for inst in design.instances.values() if inst.cellname == "topvia1"]
+    assert all(not (x0 <= inst.xy[0] <= x1 and inst.xy[1] > y0) for inst in ties)
+    assert facts["dummies"] == cc_cap_array(bits=4)[1]["dummies"] - 2

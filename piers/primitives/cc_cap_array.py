@@ -43,6 +43,9 @@ METAL4_BAR = 500  # shortest bar at that width for M4.d (0.144 um2)
 BUS_PITCH = 1000
 BUS_WIDTH = 600
 BUS_GAP = 700  # frame edge to first bus centre
+EXIT_WIDTH = 2000  # TopMetal1 strap of TOP through the dummy ring
+EXIT_REACH = 3000  # strap past the outer frame edge
+EXIT_SITES = 2  # dummies left out under the strap, at the middle of the top row
 
 
 class ArrayError(ValueError):
@@ -155,8 +158,12 @@ def _pin(design, name, box, layer):
     design.append(Pin(xy=np.array(box), layer=[layer, "pin"], netname=name, name=name))
 
 
-def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, name=None, tech=None):
+def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, top_exit=False, name=None, tech=None):
     """Generate the array as a laygo2 Design; returns (design, facts).
+
+    With top_exit the two middle dummies of the top row are left out, and a TopMetal1 strap of TOP runs
+    over their sites and the frame to EXIT_REACH past the outer frame edge, through a cut in the dummy
+    TopMetal1 ring, so a parent cell can reach the top plates from above.
 
     Bit lines run on Metal3 under a Metal4 VSS shield that covers every gap between the Metal5 plates,
     because a bit line seen by the TOP sheet through a gap adds a coupling that does not scale with the
@@ -166,6 +173,10 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, name=None, tech=None):
     grid_map, columns, rows = placement(bits)
     if not isinstance(dummy_ring, bool):
         raise ArrayError(f"dummy_ring must be True or False, not {dummy_ring!r}")
+    if not isinstance(top_exit, bool):
+        raise ArrayError(f"top_exit must be True or False, not {top_exit!r}")
+    if top_exit and not dummy_ring:
+        raise ArrayError("top_exit needs the dummy ring, whose TopMetal1 the strap passes")
     unit = sg13.nm(unit_um)
     if unit < MIM_WIDTH_MIN:
         raise ArrayError(f"unit {unit_um} um is narrower than MIM.a ({MIM_WIDTH_MIN / 1000} um)")
@@ -199,6 +210,8 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, name=None, tech=None):
     sites_x, sites_y = columns + 2 * ring, rows + 2 * ring
     grow = max(0, DUMMY_MIM_MIN - unit) if dummy_ring else 0
 
+    exit_sites = {(sites_x // 2 - 1 + k, sites_y - 1) for k in range(EXIT_SITES)} if top_exit else set()
+
     def side(site, sites):
         return -1 if site == 0 else 1 if site == sites - 1 else 0
 
@@ -226,6 +239,8 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, name=None, tech=None):
     for site_x in range(sites_x):
         for site_y in range(sites_y):
             net = grid_map.get((site_x - ring, site_y - ring), "VSS")
+            if (site_x, site_y) in exit_sites:
+                continue
             template = dummy_template(site_x, site_y) if net == "VSS" else unit_template
             design.place(inst=template.generate(name=f"C_{site_x}_{site_y}_{net}"), grid=placement_grid, mn=[site_x, site_y])
 
@@ -294,7 +309,7 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, name=None, tech=None):
         _pin(design, "VSS", [[left, low], [left + 2 * BUS_WIDTH, low + 2 * BUS_WIDTH]], "Metal4")
     else:
         dummies = [(site_x, site_y) for site_x in range(sites_x) for site_y in range(sites_y)
-                   if (site_x - ring, site_y - ring) not in grid_map]
+                   if (site_x - ring, site_y - ring) not in grid_map and (site_x, site_y) not in exit_sites]
 
         # dummy bottom plates down to the shield
         for site_x, site_y in dummies:
@@ -315,9 +330,18 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, name=None, tech=None):
 
         # dummy top plates: a TopMetal1 ring over the dummies and the frame, TopVia1 down to the frame
         hole = [sheet[0][0] - TM1_SPACE, sheet[0][1] - TM1_SPACE, sheet[1][0] + TM1_SPACE, sheet[1][1] + TM1_SPACE]
-        for box in ([[X0, Y0], [X1, hole[1]]], [[X0, hole[3]], [X1, Y1]],
+        top_pieces = [[[X0, hole[3]], [X1, Y1]]]
+        exit_box = None
+        if top_exit:
+            centre = (X0 + X1) // 10 * 5
+            exit_box = [[centre - EXIT_WIDTH // 2, sheet[1][1] - EXIT_WIDTH], [centre + EXIT_WIDTH // 2, Y1 + EXIT_REACH]]
+            cut = EXIT_WIDTH // 2 + TM1_SPACE
+            top_pieces = [[[X0, hole[3]], [centre - cut, Y1]], [[centre + cut, hole[3]], [X1, Y1]]]
+        for box in ([[X0, Y0], [X1, hole[1]]], *top_pieces,
                     [[X0, hole[1]], [hole[0], hole[3]]], [[hole[2], hole[1]], [X1, hole[3]]]):
             _rect(design, box, "TopMetal1", "VSS")
+        if exit_box:
+            _rect(design, exit_box, "TopMetal1", "TOP")
         reach = VMIM_SIZE // 2 + TM1_VMIM_ENCLOSURE
         for site_x, site_y in dummies:
             (mx0, my0, mx1, my1), (side_x, side_y) = dummy_mim(site_x, site_y)
@@ -330,11 +354,15 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, name=None, tech=None):
         middle_x, middle_y = (X0 + X1) // 10 * 5, (Y0 + Y1) // 10 * 5
         frame_x = (X0 + FRAME_WIDTH // 2, X1 - FRAME_WIDTH // 2)
         frame_y = (Y0 + FRAME_WIDTH // 2, Y1 - FRAME_WIDTH // 2)
-        for x, y in [(middle_x, y) for y in frame_y] + [(x, middle_y) for x in frame_x] + [(x, y) for x in frame_x for y in frame_y]:
+        ties = [(middle_x, y) for y in frame_y] + [(x, middle_y) for x in frame_x] + [(x, y) for x in frame_x for y in frame_y]
+        for x, y in ties:
+            if top_exit and (x, y) == (middle_x, frame_y[1]):
+                continue
             place("topvia1", x, y)
         _pin(design, "VSS", [[X0, Y0], [X0 + FRAME_WIDTH, Y0 + FRAME_WIDTH]], "Metal5")
 
     facts = {"bits": bits, "columns": columns, "rows": rows, "pitch": pitch, "unit": unit, "placement": grid_map,
              "counts": unit_counts(bits), "dummy_ring": dummy_ring, "slots": slots, "dummy_grow": grow,
-             "via_stacks": len(offsets)}
+             "via_stacks": len(offsets), "top_exit": exit_box if dummy_ring else None,
+             "dummies": (sites_x * sites_y - rows * columns - len(exit_sites)) if dummy_ring else 0}
     return design, facts

@@ -1,0 +1,29 @@
+* vcm_settling: top-plate error from VDD/2 at the sampling edge after full-scale input steps
+* Each case holds the top plate at VCM with the banks on the old code, then puts every bank on VIN
+* for the 2.5 us sampling window. Up: banks on VSS, VIN = VDD. Down: banks on VDD, VIN = 0.
+
+Vvdd VDD 0 dc {vdd}
+Vvss VSS 0 dc 0
+Vclk CLKC 0 dc 0
+Vvin VIN 0 PWL(0 {vdd} 5u {vdd} 5.002u 0)
+Vsmpt SMPT 0 PWL(0 {vdd} 4.5u {vdd} 4.502u 0 6u 0 6.002u {vdd})
+Vsmpb SMPB 0 PWL(0 0 2u 0 2.002u {vdd} 4.8u {vdd} 4.802u 0 8u 0 8.002u {vdd})
+Vbits BITS 0 PWL(0 0 5u 0 5.002u {vdd})
+Xdut VIN VCMT SMPT SMPB BITS BITS BITS BITS BITS BITS BITS BITS BITS BITS CLKC OUTP OUTN VDD VSS sar_core
+
+.control
+tran 2n 10.5u
+meas tran top_up find v(xdut.top) at=4.5u
+meas tran top_down find v(xdut.top) at=10.5u
+meas tran vdd_up find v(VDD) at=4.5u
+let error_up = 1000 * (top_up - vdd_up / 2)
+let error_down = 1000 * (top_down - vdd_up / 2)
+let both = vector(2)
+let both[0] = abs(error_up)
+let both[1] = abs(error_down)
+let worst = vecmax(both)
+echo "top_error_up_mv = $&error_up"
+echo "top_error_down_mv = $&error_down"
+echo "top_error_mv = $&worst"
+.endc
+.end

@@ -7,6 +7,7 @@ from pathlib import Path
 
 from piers import tech as sg13
 from piers.adc.strongarm import strongarm
+from piers.adc.vcm_buffer import vcm_buffer
 from piers.primitives.cc_cap_array import cc_cap_array
 from piers.primitives.diff_pair import diff_pair
 from piers.primitives.guard_ring import guard_ring
@@ -56,6 +57,7 @@ COMPARATORS = {
     "strongarm_w2_l1_nf2": {"fingers": 2, "w": 2.0, "l": 1.0},
 }
 CELLS.update({name: functools.partial(strongarm, name=name, **params) for name, params in COMPARATORS.items()})
+CELLS["vcm_buffer"] = functools.partial(vcm_buffer, name="vcm_buffer")
 
 
 def build(cell, folder):

@@ -61,6 +61,14 @@ laygo2 is a laygo2 ``Design`` of templates on placement and routing grids, writt
      - ``netlists/`` under the cell's name, each with its own pair subcircuit and
        ``netlists/strongarm_latch.spice``
      - laygo2, as ``strongarm``
+   * - ``vcm_buffer``
+     - ``piers/adc/vcm_buffer.py`` (no parameters, ``doc/vcm_buffer.rst``)
+     - ``netlists/vcm_buffer.spice``
+     - laygo2: the 12 devices are MOS template instances placed in an NMOS row and a PMOS row, each
+       PMOS over the NMOS of its column. Via1 and Via2 are instances. The gate bars, the Metal2
+       stubs and lanes, the Metal3 channel tracks, the supply straps, the ptap ring and the three
+       ntap rings (VDD, M and VCM) are laygo2 rectangles. Only its leaf cells (MOS templates and
+       vias, below) are drawn with ``klayout.db``
 
 A ring cell holds one probe transistor (1 um / 0.13 um, ``sg13_lv_nmos`` in a ptap ring and
 ``sg13_lv_pmos`` in an ntap ring) whose body is the ring's net, because LVS refuses a cell whose

@@ -46,6 +46,18 @@ laygo2 is a laygo2 ``Design`` of templates on placement and routing grids, writt
        common-centroid)
      - ``netlists/`` under the cell's name
      - laygo2, as above
+   * - ``rppd_ladder``
+     - ``piers/primitives/rppd_ladder.py`` (12 units of w = 0.5 um, eight 60 um stripes and 7 bends,
+       taps at N2, N6 and N10, one dummy at each end)
+     - ``netlists/rppd_ladder.spice``
+     - laygo2: the units are ``rppd`` PCell templates placed face down on the ladder's row grid in
+       common-centroid order. Via1 and Via2 are instances. The Metal2 stubs and ports, the Metal3
+       node tracks, the dummy ties and the ring are laygo2 rectangles
+   * - ``rppd_ladder_4u_w1_l20_b1`` to ``rppd_ladder_16u_l10_b15_d2``
+     - ``piers/primitives/rppd_ladder.py``, three sizes listed in ``piers/build.py`` and in
+       ``doc/rppd_ladder.rst``
+     - ``netlists/`` under the cell's name
+     - laygo2, as ``rppd_ladder``
    * - ``strongarm``
      - ``piers/adc/strongarm.py`` (pair of 8 fingers of 4 um / 0.5 um a device, tail 1 um / 0.5 um)
      - ``netlists/strongarm.spice``, with ``netlists/diff_pair.spice`` and
@@ -113,6 +125,10 @@ These cells are referenced by the laygo2 cells and are not signed off alone.
        ``piers/tech/mos.py`` (GatPoly bar, one contact a finger, Metal1 strap below the active area).
        W is the total width, as in the schematic
      - ``klayout.db`` (static copy of the PCell plus the drawn strap)
+   * - ``rppd_b{B}_l{L}_ps{PS}_w{W}``
+     - kit PCell ``rppd`` through ``piers/tech/pcell.py``, one ladder unit (L is the length of one
+       stripe, as in the schematic)
+     - ``klayout.db`` (static copy of the PCell)
    * - ``via1`` to ``via4``, ``topvia1``, ``vmim``
      - ``piers/tech/vias.py``
      - ``klayout.db``
@@ -120,5 +136,5 @@ These cells are referenced by the laygo2 cells and are not signed off alone.
 Not built yet
 -------------
 
-``cascode_mirror``, ``npn_array``, ``rppd_ladder``, ``sar_core``, ``sar_logic``, ``sar_adc`` and
-``bipolar_frontend`` are not built yet. ``signoff/pending`` lists each of them.
+``cascode_mirror``, ``npn_array``, ``sar_core``, ``sar_logic``, ``sar_adc`` and ``bipolar_frontend``
+are not built yet. ``signoff/pending`` lists each of them.

@@ -4,7 +4,7 @@ Design review
 This is the project's table of design-review findings on the plan, with the fix we adopted for each
 and the test or run that covers it. The blocks built so far are the capacitor array
 (``cc_cap_array``, twelve sizes with the ``cap_ratio`` bench), the guard rings, the differential
-pair with its ``offset`` bench, all signed off by ``signoff run signoff/primitives.toml``, and the
+pair with its ``offset`` bench, the rppd ladder with its ``ladder`` bench, all signed off by ``signoff run signoff/primitives.toml``, and the
 comparator ``strongarm`` with its ``noise`` and ``decision`` benches in
 ``signoff run signoff/sar_adc.toml``.
 Where a test is not built yet, the table names the bench or pending row that will carry it. A fault

@@ -10,6 +10,7 @@ from piers.adc.strongarm import strongarm
 from piers.primitives.cc_cap_array import cc_cap_array
 from piers.primitives.diff_pair import diff_pair
 from piers.primitives.guard_ring import guard_ring
+from piers.primitives.rppd_ladder import rppd_ladder
 from piers.tech import gds
 
 ARRAYS = {
@@ -46,6 +47,14 @@ PAIRS = {
     "diff_pair_w8_l0p35_nf12_cc": {"w": 8.0, "l": 0.35, "fingers": 12, "dummies": 3, "pattern": "ABBA"},
 }
 
+LADDERS = {
+    "rppd_ladder": {},
+    # size sweep of the generator
+    "rppd_ladder_4u_w1_l20_b1": {"units": 4, "taps": (2,), "w": 1.0, "l": 20.0, "bends": 1},
+    "rppd_ladder_9u_l20_b3_ps0p69": {"units": 9, "taps": (1, 3, 5, 7), "l": 20.0, "bends": 3, "space": 0.69},
+    "rppd_ladder_16u_l10_b15_d2": {"units": 16, "taps": (4, 8, 12), "l": 10.0, "bends": 15, "dummies": 2},
+}
+
 CELLS = {name: functools.partial(cc_cap_array, name=name, **params) for name, params in ARRAYS.items()}
 CELLS.update({name: functools.partial(guard_ring, name=name, **params) for name, params in RINGS.items()})
 CELLS.update({name: functools.partial(diff_pair, name=name, **params) for name, params in PAIRS.items()})
@@ -56,6 +65,7 @@ COMPARATORS = {
     "strongarm_w2_l1_nf2": {"fingers": 2, "w": 2.0, "l": 1.0},
 }
 CELLS.update({name: functools.partial(strongarm, name=name, **params) for name, params in COMPARATORS.items()})
+CELLS.update({name: functools.partial(rppd_ladder, name=name, **params) for name, params in LADDERS.items()})
 
 
 def build(cell, folder):

@@ -6,6 +6,7 @@ import sys
 from pathlib import Path
 
 from piers import tech as sg13
+from piers.adc.bit_switches import bit_switches
 from piers.adc.strongarm import strongarm
 from piers.primitives.cc_cap_array import cc_cap_array
 from piers.primitives.diff_pair import diff_pair
@@ -56,6 +57,7 @@ COMPARATORS = {
     "strongarm_w2_l1_nf2": {"fingers": 2, "w": 2.0, "l": 1.0},
 }
 CELLS.update({name: functools.partial(strongarm, name=name, **params) for name, params in COMPARATORS.items()})
+CELLS["bit_switches"] = functools.partial(bit_switches, name="bit_switches")
 
 
 def build(cell, folder):

@@ -61,6 +61,14 @@ laygo2 is a laygo2 ``Design`` of templates on placement and routing grids, writt
      - ``netlists/`` under the cell's name, each with its own pair subcircuit and
        ``netlists/strongarm_latch.spice``
      - laygo2, as ``strongarm``
+   * - ``bit_switches``
+     - ``piers/adc/bit_switches.py`` (no size parameters, ``doc/bit_switches.rst``)
+     - ``netlists/bit_switches.spice``
+     - laygo2: the 127 MOS templates are placed in four rows of bank slices, and Via1 to Via3 are
+       instances. The Metal2 straps and gate stubs, the Metal3 tracks, jogs and port tracks, the
+       Metal4 lanes, the four guard rings, the supply straps and one pSD over each PMOS row are
+       laygo2 rectangles. Only the leaf cells below (MOS templates and vias) are drawn with
+       ``klayout.db``
 
 A ring cell holds one probe transistor (1 um / 0.13 um, ``sg13_lv_nmos`` in a ptap ring and
 ``sg13_lv_pmos`` in an ntap ring) whose body is the ring's net, because LVS refuses a cell whose

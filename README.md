@@ -55,7 +55,7 @@ and via cells in by name.
 | --- | --- |
 | `piers/tech` | SG13G2 layer table (read from the kit), manufacturing grid, PCell bridge, via cells, laygo2 grids and templates, GDS writer |
 | `piers/primitives` | primitive generators (`cc_cap_array`, `guard_ring`, `diff_pair`) and the DAC bank definitions (`banks.py`) |
-| `piers/adc` | ADC generators, so far the comparator (`strongarm`, `doc/comparator.rst`) |
+| `piers/adc` | ADC generators, so far the comparator (`strongarm`, `doc/comparator.rst`) and the bank switches (`bit_switches`, `doc/bit_switches.rst`) |
 | `piers/bench` | bench commands that signoff runs on extracted netlists, and the comparator's S-curve check (`make check-trnoise`) |
 | `piers/spice.py` | ngspice runs of the project's own checks at the sign-off corners |
 | `piers/model` | behavioural models, so far the SAR conversion loop with DNL, INL and ENOB (`doc/sar_model.rst`) |

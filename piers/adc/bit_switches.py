@@ -31,7 +31,6 @@ PIN_WIRE = 300  # port tracks
 PAD = 290  # the via cells' pads
 PATCH = 500  # a pad-wide stub of Mn.d area
 METAL_AREA = 144000  # nm2, Mn.d
-METAL1_WIDTH = 160  # M1.a
 DEVICE_GAP = 290  # Act.b with room for a lane between drains
 SLOT_PITCH = 1050  # logic devices, via pads of neighbours stay Mn.b apart
 SLICE_GAP = 700
@@ -224,7 +223,7 @@ def bit_switches(name="bit_switches", tech=None):
 
     x_ring = NWELL_ENCLOSURE + RING_WIDTH
     x = x_ring + CONTENT_CLEARANCE
-    gate_stubs = []  # (x, net, track y in the logic channel)
+    gate_stubs = []  # (x, net, track in the logic channel)
     lanes = {}
     bottom_pins, top_pins = {}, {}
 

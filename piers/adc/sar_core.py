@@ -1,0 +1,363 @@
+"""ADC core: the capacitor array with its top-plate exit, bank switches, VCM divider and buffer, hold capacitor and comparator."""
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Pin, Rect
+
+from piers import tech as sg13
+from piers.adc.bit_switches import bit_switches
+from piers.adc.strongarm import strongarm
+from piers.adc.vcm_buffer import vcm_buffer
+from piers.primitives.banks import bank_names
+from piers.primitives.cc_cap_array import cc_cap_array
+from piers.primitives.guard_ring import ring_bounds
+from piers.primitives.rppd_ladder import rppd_ladder
+
+BITS = 10
+HOLD_UM = 28.0  # 1.18 pF cap_cmim, at least 1 pF at every corner
+PORTS = ("VIN", "VCMT", "SMPT", "SMPB", *(f"BIT{k}" for k in range(BITS - 1, -1, -1)), "CLKC", "OUTP", "OUTN",
+         "VDD", "VSS")
+PROBES = ("TOP", "HOLD", "VCM")
+
+# FLOORPLAN (nm, array origin)
+# Bank channel below the array: a Metal3 riser left of the array for each bank bus, a Metal2 track
+# under the buses, and the switch cell's Metal3 pin rising to that track.
+RISER_FIRST = -3000
+RISER_PITCH = 700
+BUS_EXTENSION = 300  # bus past its riser
+CHANNEL_GAP = 1000  # lowest bus edge to the first channel track
+CHANNEL_PITCH = 700
+SWITCH_GAP = 1000  # last channel track to the top of the switch cell
+# Top region: blocks stand on BLOCK_Y, above a channel with the supply rails and the TOP and HOLD tracks.
+BLOCK_Y = 150000
+EXIT_VIA_Y = 141300  # TOP via stack, on the exit strap past the frame
+VSS_RAIL_Y = 144500  # Metal4
+TOP_TRACK_Y = 146000  # Metal3
+VDD_RAIL_Y = 147000  # Metal5
+HOLD_TRACK_Y = 148000  # Metal2
+RAIL_WIDTH = 1500
+BLOCK_SPACE = 6000  # buffer to comparator, room for the HOLD, TOP and supply risers
+HOLD_RISER_GAP = 1500  # buffer edge to the HOLD riser
+TOP_RISER_GAP = 1500  # HOLD riser to the TOP riser
+INP_VIA_X = 1500  # on the comparator's INP strap, comparator coordinates
+INN_VIA_X = 3000
+STRAP_Y = {"INP": -350, "INN": 4350}
+LADDER_SPACE = 4000  # ladder to buffer
+GP_TRACK_UP = 1300  # above the ladder's pins, Metal4
+GN_TRACK_UP = 2800  # Metal5
+VDD_STUB_UP = 600
+HOLD_CAP_GAP = 6000  # comparator top to the hold capacitor
+HOLD_CAP_X = 106000  # left MIM edge
+HOLD_VIA_X_GAP = 3600  # HOLD stack left of the MIM
+TRUNK_VSS_X = -31000  # Metal4
+TRUNK_VDD_X = -34000  # Metal5
+TRUNK_WIDTH = 2000
+ARRAY_TIE_Y = 60000  # Metal4 from the VSS trunk to the array's shield
+ARRAY_SHIELD_X = -500
+WIDE = 1000  # TOP wiring
+TRACK = 300
+PAD = 290
+LANDING = 1640  # Metal4 and Metal5 pads of the TOP and HOLD stacks
+STACK_PAD = 500  # a via pad this tall has the 0.144 um2 of Mn.d
+CUT = 190
+BAR = 200  # Metal2 over the comparator's 0.26 um gate straps, clear of the Metal2 straps 0.22 um away
+BAR_REACH = 615  # the bar's length past the Via1 cut centre, for Mn.d
+VIA2_STEP = 400  # Via2 beside the Via1 cut on the bar
+STACK = {"Metal1": ("via1", "via2", "via3", "via4"), "Metal2": ("via2", "via3", "via4"), "Metal3": ("via3", "via4"),
+         "Metal4": ("via4",)}
+ABOVE = {"Metal1": "Metal2", "Metal2": "Metal3", "Metal3": "Metal4", "Metal4": "Metal5"}
+
+
+class CoreError(ValueError):
+    """The core cannot be drawn as it stands."""
+
+
+def _box(xy):
+    values = np.asarray(xy, dtype=int).reshape(-1).tolist()
+    if len(values) != 4:
+        raise CoreError(f"expected a box, got {xy!r}")
+    x0, y0, x1, y1 = values
+    return min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)
+
+
+def _centre(xy):
+    x0, y0, x1, y1 = _box(xy)
+    return (x0 + x1) // 10 * 5, (y0 + y1) // 10 * 5
+
+
+class _Core:
+    def __init__(self, name, tech):
+        self.design = Design(name=name, libname=sg13.LIBNAME)
+        self.tech = tech
+        self.vias = {}
+
+    def rect(self, x0, y0, x1, y1, layer, net=None):
+        self.design.append(Rect(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]),
+                                layer=[layer, "drawing"], netname=net))
+
+    def vertical(self, x, y0, y1, layer, width=TRACK, net=None):
+        self.rect(x - width // 2, min(y0, y1) - PAD // 2, x + width // 2, max(y0, y1) + PAD // 2, layer, net)
+
+    def horizontal(self, y, x0, x1, layer, width=TRACK, net=None):
+        self.rect(min(x0, x1) - PAD // 2, y - width // 2, max(x0, x1) + PAD // 2, y + width // 2, layer, net)
+
+    def via(self, name, x, y):
+        if name not in self.vias:
+            self.vias[name] = self.tech.via_template(name)
+        instance = self.vias[name].generate()
+        instance.xy = np.array([x, y])
+        self.design.append(instance)
+
+    def stack(self, x, y, low, high):
+        """Vias from metal low up to metal high at one point, with a pad of minimum area on each metal between."""
+        layer = low
+        while layer != high:
+            if layer not in STACK:
+                raise CoreError(f"no via stack from {low} up to {high}")
+            self.via(STACK[layer][0], x, y)
+            layer = ABOVE[layer]
+            if layer != high:
+                self.rect(x - PAD // 2, y - STACK_PAD // 2, x + PAD // 2, y + STACK_PAD // 2, layer)
+
+    def pin(self, name, box, layer):
+        x0, y0, x1, y1 = box
+        self.design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], netname=name, name=name))
+
+    def absorb(self, other, dx, dy, prefix):
+        """Copy the shapes and instances of other, moved by (dx, dy); its pins are returned, not copied."""
+        shift = np.array([dx, dy])
+        for rect in other.rects.values():
+            copy = Rect(xy=np.asarray(rect.xy) + shift, layer=list(rect.layer), netname=rect.netname,
+                        hextension=rect.hextension, vextension=rect.vextension)
+            self.design.append(copy)
+        for key, instance in list(other.instances.items()):
+            instance.name = f"{prefix}{key}"
+            instance.xy = np.asarray(instance.xy) + shift
+            self.design.append(instance)
+        return {key: _box(np.asarray(pin.xy) + shift) for key, pin in other.pins.items()}
+
+
+def sar_core(name="sar_core", tech=None):
+    """Generate the ADC core as a laygo2 Design; returns (design, facts).
+
+    The array sits at the origin with its bank buses below it and its TOP strap leaving upward. The
+    bank switches stand under the buses, and a channel of Metal2 tracks joins each switch to its bus
+    through a riser left of the array. The VCM buffer, the comparator and the hold capacitor stand
+    over the array, the ladder left of the buffer. VSS runs on Metal4 and VDD on Metal5, in trunks
+    left of everything and in rails under the top blocks.
+    """
+    tech = tech or sg13.technology()
+    core = _Core(name, tech)
+    banks = bank_names(BITS)
+
+    # ARRAY
+    array, array_facts = cc_cap_array(bits=BITS, top_exit=True, name=f"{name}_dac", tech=tech)
+    array_pins = core.absorb(array, 0, 0, "dac_")
+    exit_x = _centre(array_facts["top_exit"])[0]
+    exit_top = _box(array_facts["top_exit"])[3]
+    if not exit_top - 3000 < EXIT_VIA_Y - LANDING // 2 and EXIT_VIA_Y + LANDING // 2 <= exit_top:
+        raise CoreError(f"the TOP via stack at y = {EXIT_VIA_Y} nm is off the exit strap, which ends at {exit_top} nm")
+    array_left = min(box[0] for box in array_pins.values())
+
+    # BANK SWITCHES
+    switches, switch_facts = bit_switches(name=f"{name}_switches", tech=tech)
+    sx0, sy0, sx1, sy1 = switch_facts["bound"]
+    bus = {bank: _box(array_pins[bank]) for bank in banks}
+    lowest_bus = min(box[1] for box in bus.values())
+    track_y = {bank: lowest_bus - CHANNEL_GAP - CHANNEL_PITCH * index for index, bank in enumerate(banks)}
+    switch_top = min(track_y.values()) - SWITCH_GAP
+    switch_dx = exit_x - (sx0 + sx1) // 10 * 5
+    switch_dy = switch_top - sy1
+    switch_pins = core.absorb(switches, switch_dx, switch_dy, "sw_")
+    for index, bank in enumerate(banks):
+        riser = RISER_FIRST - RISER_PITCH * index
+        bus_y = (bus[bank][1] + bus[bank][3]) // 2
+        core.rect(riser - BUS_EXTENSION, bus[bank][1], array_left, bus[bank][3], "Metal2", bank)
+        core.via("via2", riser, bus_y)
+        core.vertical(riser, track_y[bank], bus_y, "Metal3", net=bank)
+        core.via("via2", riser, track_y[bank])
+        pin_x = _centre(switch_pins[bank])[0]
+        core.horizontal(track_y[bank], riser, pin_x, "Metal2", net=bank)
+        core.via("via2", pin_x, track_y[bank])
+        core.vertical(pin_x, switch_pins[bank][3] - PAD // 2, track_y[bank], "Metal3", net=bank)
+
+    # TOP PLATE EXIT
+    core.via("topvia1", exit_x, EXIT_VIA_Y)
+    core.rect(exit_x - LANDING // 2, EXIT_VIA_Y - LANDING // 2, exit_x + LANDING // 2, EXIT_VIA_Y + LANDING // 2, "Metal5", "TOP")
+    core.via("via4", exit_x, EXIT_VIA_Y)
+    core.rect(exit_x - LANDING // 2, EXIT_VIA_Y - LANDING // 2, exit_x + LANDING // 2, EXIT_VIA_Y + LANDING // 2, "Metal4", "TOP")
+    core.via("via3", exit_x, EXIT_VIA_Y)
+
+    # VCM BUFFER
+    buffer, buffer_facts = vcm_buffer(name=f"{name}_buffer", tech=tech)
+    bx0, by0, bx1, by1 = buffer_facts["bound"]
+    buffer_reference = {key: _box(pin.xy) for key, pin in buffer.pins.items()}
+    buffer_dx = exit_x - _centre(buffer_reference["TOP"])[0]
+    buffer_dy = BLOCK_Y - by0
+    buffer_pins = core.absorb(buffer, buffer_dx, buffer_dy, "buf_")
+    buffer_box = (bx0 + buffer_dx, by0 + buffer_dy, bx1 + buffer_dx, by1 + buffer_dy)
+    top_pin = buffer_pins["TOP"]
+    core.vertical(exit_x, EXIT_VIA_Y, top_pin[1] + PAD, "Metal3", width=WIDE, net="TOP")
+
+    # COMPARATOR
+    comparator, comparator_facts = strongarm(name=f"{name}_comparator", tech=tech)
+    cx0, cy0, cx1, cy1 = comparator_facts["bound"]
+    comparator_dx = buffer_box[2] + BLOCK_SPACE - cx0
+    comparator_dy = BLOCK_Y - cy0
+    comparator_pins = core.absorb(comparator, comparator_dx, comparator_dy, "cmp_")
+    comparator_box = (cx0 + comparator_dx, cy0 + comparator_dy, cx1 + comparator_dx, cy1 + comparator_dy)
+    hold_x = buffer_box[2] + HOLD_RISER_GAP
+    top_x = hold_x + TOP_RISER_GAP
+    vss_x = top_x + TOP_RISER_GAP
+    vdd_x = vss_x + (comparator_box[0] - vss_x) // 10 * 5
+
+    # Comparator inputs. A via cell's pads would overhang the 0.26 um gate straps and come too close to
+    # the pair's Metal2 straps, so the cuts are drawn on a narrow Metal2 bar, Via2 beside Via1.
+    inputs = {}
+    for port, via_x in (("INP", INP_VIA_X), ("INN", INN_VIA_X)):
+        x, y = via_x + comparator_dx, STRAP_Y[port] + comparator_dy
+        strap = comparator_pins[port]
+        if not (strap[0] + PAD <= x <= strap[2] - PAD and strap[1] < y < strap[3]):
+            raise CoreError(f"the {port} via at ({x}, {y}) is off the comparator's gate strap {strap}")
+        core.rect(x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2, "Via1")
+        core.rect(x - PAD // 2, y - BAR // 2, x + BAR_REACH, y + BAR // 2, "Metal2", port)
+        core.rect(x + VIA2_STEP - CUT // 2, y - CUT // 2, x + VIA2_STEP + CUT // 2, y + CUT // 2, "Via2")
+        inputs[port] = (x + VIA2_STEP, y)
+
+    # TOP to the buffer and the comparator
+    core.horizontal(TOP_TRACK_Y, exit_x, top_x, "Metal3", width=WIDE // 2, net="TOP")
+    core.vertical(top_x, TOP_TRACK_Y, inputs["INP"][1], "Metal3", width=WIDE // 2, net="TOP")
+    core.horizontal(inputs["INP"][1], top_x, inputs["INP"][0], "Metal3", width=WIDE // 2, net="TOP")
+
+    # HOLD to the buffer, the comparator and the hold capacitor
+    hold_pin_x = _centre(buffer_pins["HOLD"])[0]
+    core.horizontal(HOLD_TRACK_Y, hold_pin_x, hold_x, "Metal2", net="HOLD")
+    core.via("via2", hold_pin_x, HOLD_TRACK_Y)
+    core.vertical(hold_pin_x, HOLD_TRACK_Y, buffer_pins["HOLD"][1] + PAD, "Metal3", width=buffer_pins["HOLD"][2] - buffer_pins["HOLD"][0], net="HOLD")
+    core.via("via2", hold_x, HOLD_TRACK_Y)
+    core.vertical(hold_x, HOLD_TRACK_Y, inputs["INN"][1], "Metal3", net="HOLD")
+    core.horizontal(inputs["INN"][1], hold_x, inputs["INN"][0], "Metal3", net="HOLD")
+
+    # HOLD CAPACITOR
+    unit = sg13.nm(HOLD_UM)
+    capacitor = tech.pcell_template("cmim", {"w": f"{HOLD_UM:g}u", "l": f"{HOLD_UM:g}u"})
+    (kx0, ky0), (kx1, ky1) = np.asarray(capacitor.bbox(), dtype=int).tolist()
+    cap_pins = {key: _box(pin.xy) for key, pin in capacitor.pins().items()}
+    cap_y = comparator_box[3] + HOLD_CAP_GAP
+    instance = capacitor.generate(name="CH")
+    cap_dx, cap_dy = HOLD_CAP_X - kx0, cap_y - ky0
+    instance.xy = np.array([cap_dx, cap_dy])
+    core.design.append(instance)
+    cap_box = (kx0 + cap_dx, ky0 + cap_dy, kx1 + cap_dx, ky1 + cap_dy)
+    hold_via_y = (cap_box[1] + cap_box[3]) // 10 * 5
+    hold_via_x = cap_box[0] - HOLD_VIA_X_GAP
+    core.rect(hold_via_x - LANDING // 2, hold_via_y - LANDING // 2, cap_box[0] + LANDING + 1000, hold_via_y + LANDING // 2,
+              "TopMetal1", "HOLD")
+    core.via("topvia1", hold_via_x, hold_via_y)
+    core.rect(hold_via_x - LANDING // 2, hold_via_y - LANDING // 2, hold_via_x + LANDING // 2, hold_via_y + LANDING // 2,
+              "Metal5", "HOLD")
+    core.via("via4", hold_via_x, hold_via_y)
+    core.rect(hold_via_x - LANDING // 2, hold_via_y - LANDING // 2, hold_via_x + LANDING // 2, hold_via_y + LANDING // 2,
+              "Metal4", "HOLD")
+    core.via("via3", hold_via_x, hold_via_y)
+    core.vertical(hold_x, inputs["INN"][1], hold_via_y, "Metal3", net="HOLD")
+    core.horizontal(hold_via_y, hold_x, hold_via_x, "Metal3", net="HOLD")
+    cap_tie_x = cap_box[2] - 300
+    cap_tie_y = cap_box[1] + 1500
+
+    # LADDER
+    ladder, ladder_facts = rppd_ladder(name=f"{name}_divider", tech=tech)
+    lbx0, lby0, lbx1, lby1 = ladder_facts["bounds"]
+    ladder_ring = ring_bounds(ladder_facts["ring_box"], "ptap")
+    ladder_dx = buffer_box[0] - LADDER_SPACE - lbx1
+    ladder_dy = BLOCK_Y - lby0
+    ladder_pins = core.absorb(ladder, ladder_dx, ladder_dy, "div_")
+    ladder_top = max(box[3] for key, box in ladder_pins.items() if key.startswith("N"))
+    taps = {"GP": "N2", "VCMT": "N6", "GN": "N10", "VSS": "N0", "VDD": "N12"}
+
+    gp_y = ladder_top + GP_TRACK_UP
+    gn_y = ladder_top + GN_TRACK_UP
+    vdd_stub_y = ladder_top + VDD_STUB_UP
+    for net, track_up, top_layer in (("GP", gp_y, "Metal4"), ("GN", gn_y, "Metal5")):
+        x = _centre(ladder_pins[taps[net]])[0]
+        core.vertical(x, ladder_top - PAD // 2, track_up, "Metal2", width=200, net=net)
+        core.stack(x, track_up, "Metal2", top_layer)
+        target = _centre(buffer_pins[net])[0]
+        pin_y = buffer_pins[net][3] - PAD // 2
+        core.horizontal(track_up, x, target, top_layer, net=net)
+        if top_layer == "Metal5":
+            core.via("via4", target, track_up)
+        core.vertical(target, pin_y, track_up, "Metal4", net=net)
+        core.via("via3", target, pin_y)
+
+    # ladder ends: N0 to its ring, N12 down to the VDD rail
+    n0 = ladder_pins[taps["VSS"]]
+    n12_x = _centre(ladder_pins[taps["VDD"]])[0]
+    core.vertical(n12_x, ladder_top - PAD // 2, vdd_stub_y, "Metal2", width=200, net="VDD")
+    core.stack(n12_x, vdd_stub_y, "Metal2", "Metal5")
+    core.vertical(n12_x, VDD_RAIL_Y, vdd_stub_y, "Metal5", net="VDD")
+
+    # SUPPLY RAILS AND TRUNKS
+    right = max(cap_box[2], comparator_box[2]) + 2000
+    core.rect(TRUNK_VSS_X - TRUNK_WIDTH // 2, VSS_RAIL_Y - RAIL_WIDTH // 2, right, VSS_RAIL_Y + RAIL_WIDTH // 2, "Metal4", "VSS")
+    core.rect(TRUNK_VDD_X - TRUNK_WIDTH // 2, VDD_RAIL_Y - RAIL_WIDTH // 2, right, VDD_RAIL_Y + RAIL_WIDTH // 2, "Metal5", "VDD")
+    switch_vss = switch_dy + switch_facts["straps"]["VSS"][1][0]
+    switch_vdd = switch_dy + switch_facts["straps"]["VDD"][1][0]
+    switch_left = sx0 + switch_dx
+    core.rect(TRUNK_VSS_X - TRUNK_WIDTH // 2, switch_vss - RAIL_WIDTH // 2, TRUNK_VSS_X + TRUNK_WIDTH // 2,
+              VSS_RAIL_Y + RAIL_WIDTH // 2, "Metal4", "VSS")
+    core.rect(TRUNK_VDD_X - TRUNK_WIDTH // 2, switch_vdd - RAIL_WIDTH // 2, TRUNK_VDD_X + TRUNK_WIDTH // 2,
+              VDD_RAIL_Y + RAIL_WIDTH // 2, "Metal5", "VDD")
+    for net, y, x, top_layer in (("VSS", switch_vss, TRUNK_VSS_X, "Metal4"), ("VDD", switch_vdd, TRUNK_VDD_X, "Metal5")):
+        core.rect(x - PAD // 2, y - 145, switch_left + 500, y + 145, "Metal2", net)
+        core.stack(x, y, "Metal2", top_layer)
+    core.rect(TRUNK_VSS_X, ARRAY_TIE_Y - TRUNK_WIDTH // 2, ARRAY_SHIELD_X, ARRAY_TIE_Y + TRUNK_WIDTH // 2, "Metal4", "VSS")
+
+    # buffer supplies: VSS strap at its bottom, VDD strap at its top
+    for net, strap, drop_layer, rail_y in (("VSS", buffer_facts["straps"]["VSS"], "Metal4", VSS_RAIL_Y),
+                                           ("VDD", buffer_facts["straps"]["VDD"], "Metal5", VDD_RAIL_Y)):
+        y = (strap[1] + strap[3]) // 10 * 5 + buffer_dy
+        for x in (buffer_box[0] + 1000, buffer_box[2] - 1500):
+            core.stack(x, y, "Metal2", drop_layer)
+            core.vertical(x, rail_y, y, drop_layer, net=net)
+
+    # comparator supplies: Metal1 from the left side of its rings to a stack beside it
+    rings = comparator_facts["rings"]
+    for net, ring, x, drop_layer, rail_y in (("VSS", rings["nmos"], vss_x, "Metal4", VSS_RAIL_Y),
+                                             ("VDD", rings["pmos"], vdd_x, "Metal5", VDD_RAIL_Y)):
+        outer = ring["outer"]
+        y = (outer[1] + outer[3]) // 10 * 5 + comparator_dy
+        core.rect(x - PAD // 2, y - 150, outer[0] + comparator_dx + 300, y + 150, "Metal1", net)
+        core.stack(x, y, "Metal1", drop_layer)
+        core.vertical(x, rail_y, y, drop_layer, net=net)
+
+    # ladder ring to the VSS rail, and N0 onto the ring
+    ring_y = (ladder_ring["outer"][1] + ladder_ring["inner"][1]) // 10 * 5 + ladder_dy
+    for x in (ladder_dx + lbx0 + 2000, ladder_dx + lbx1 - 2000):
+        core.stack(x, ring_y, "Metal1", "Metal4")
+        core.vertical(x, VSS_RAIL_Y, ring_y, "Metal4", net="VSS")
+    n0_x = _centre(n0)[0]
+    core.via("via1", n0_x, (ladder_ring["outer"][3] + ladder_ring["inner"][3]) // 10 * 5 + ladder_dy)
+
+    # hold capacitor bottom plate to the VSS rail
+    core.via("via4", cap_tie_x, cap_tie_y)
+    core.vertical(cap_tie_x, VSS_RAIL_Y, cap_tie_y, "Metal4", net="VSS")
+
+    # PORTS AND PROBES
+    for port in ("VIN", "SMPB", *(f"BIT{k}" for k in range(BITS))):
+        core.pin(port, switch_pins[port], "Metal3")
+    core.pin("VCMT", ladder_pins[taps["VCMT"]], "Metal2")
+    core.pin("SMPT", buffer_pins["SMPT"], "Metal3")
+    core.pin("CLKC", comparator_pins["CLK"], "Metal3")
+    core.pin("OUTP", comparator_pins["OUTP"], "Metal3")
+    core.pin("OUTN", comparator_pins["OUTN"], "Metal3")
+    core.pin("VSS", (TRUNK_VSS_X - TRUNK_WIDTH // 2, 0, TRUNK_VSS_X + TRUNK_WIDTH // 2, TRUNK_WIDTH), "Metal4")
+    core.pin("VDD", (TRUNK_VDD_X - TRUNK_WIDTH // 2, 0, TRUNK_VDD_X + TRUNK_WIDTH // 2, TRUNK_WIDTH), "Metal5")
+    core.pin("TOP", (exit_x - WIDE // 2, TOP_TRACK_Y + 1000, exit_x + WIDE // 2, TOP_TRACK_Y + 2000), "Metal3")
+    core.pin("HOLD", (hold_x - TRACK // 2, HOLD_TRACK_Y + 1000, hold_x + TRACK // 2, HOLD_TRACK_Y + 2000), "Metal3")
+    core.pin("VCM", buffer_pins["VCM"], "Metal3")
+
+    facts = {"array": array_facts, "exit_x": exit_x, "switch_offset": (switch_dx, switch_dy),
+             "buffer_box": buffer_box, "comparator_box": comparator_box, "hold_box": cap_box,
+             "ladder_offset": (ladder_dx, ladder_dy), "bank_tracks": track_y}
+    return core.design, facts

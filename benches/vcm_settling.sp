@@ -16,6 +16,8 @@ tran 2n 10.5u
 meas tran top_up find v(xdut.top) at=4.5u
 meas tran top_down find v(xdut.top) at=10.5u
 meas tran vdd_up find v(VDD) at=4.5u
+meas tran hold_up find v(xdut.hold) at=4.5u
+meas tran hold_down find v(xdut.hold) at=10.5u
 let error_up = 1000 * (top_up - vdd_up / 2)
 let error_down = 1000 * (top_down - vdd_up / 2)
 let both = vector(2)
@@ -25,5 +27,14 @@ let worst = vecmax(both)
 echo "top_error_up_mv = $&error_up"
 echo "top_error_down_mv = $&error_down"
 echo "top_error_mv = $&worst"
+let split_up = 1000 * (top_up - hold_up)
+let split_down = 1000 * (top_down - hold_down)
+let splits = vector(2)
+let splits[0] = abs(split_up)
+let splits[1] = abs(split_down)
+let split = vecmax(splits)
+echo "top_hold_up_mv = $&split_up"
+echo "top_hold_down_mv = $&split_down"
+echo "top_hold_mv = $&split"
 .endc
 .end

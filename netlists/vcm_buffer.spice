@@ -13,9 +13,12 @@ XN1 STN SMPT VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XP1 STN SMPT VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 XN2 ST STN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 XP2 ST STN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
-* top plate and hold capacitor to VCM, hold switch scaled with the capacitance
-XNT TOP ST VCM VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
-XPT TOP STN VCM VDD sg13_lv_pmos w=32u l=0.13u ng=8 m=1
-XNH HOLD ST VCM VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-XPH HOLD STN VCM VDD sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+* Top plate and hold capacitor to VCM. XPT is 0.5 um long because a 0.13 um PMOS leaks ten times more
+* at ff and 85 degC, which drains the floating top plate during a conversion. The hold switch leaks
+* little, since HOLD stays at VCM. It is scaled with the capacitance, so HOLD tracks a VCM disturbance
+* as the top plate does.
+XNT TOP ST VCM VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
+XPT TOP STN VCM VDD sg13_lv_pmos w=8u l=0.5u ng=2 m=1
+XNH HOLD ST VCM VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XPH HOLD STN VCM VDD sg13_lv_pmos w=1u l=0.5u ng=1 m=1
 .ends vcm_buffer

@@ -25,6 +25,7 @@ SAMPLE_NS = 2000  # top plate and hold capacitor leave VCM
 RELEASE_NS = 2300  # bottom plates leave VIN, so BT falls to VSS
 STEP_NS = 200  # each bank falls to VSS, then returns to VDD
 SETTLE_NS = 10  # a reading is taken this long before the next edge
+PRINT_NS = 10  # transient step; the PWL corners set the breakpoints at the edges
 PORTS = ("VIN", "VCMT", "SMPT", "SMPB", "CLKC", "OUTP", "OUTN", "VDD", "VSS") + tuple(f"BIT{k}" for k in range(BITS))
 READING = re.compile(r"^\s*(v\d+)\s*=\s*(\S+)", re.I)
 
@@ -79,7 +80,7 @@ def deck(ports, header, netlist, vdd):
         lines.append(f"Vbit{bank[1:]} BIT{bank[1:]} 0 {_pulse(down, up, vdd)}")
     lines.append(f"Xdut {' '.join(ports)} {CELL}")
     stop = readings()[-1] + SETTLE_NS
-    lines += [".control", f"tran 1n {stop}n"]
+    lines += [".control", f"tran {PRINT_NS}n {stop}n"]
     for index, time in enumerate(readings()):
         lines.append(f"meas tran v{index} find v(xdut.top) at={time}n")
     lines += [".endc", ".end"]

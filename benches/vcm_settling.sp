@@ -2,6 +2,10 @@
 * Each case holds the top plate at VCM with the banks on the old code, then puts every bank on VIN
 * for the 2.5 us sampling window. Up: banks on VSS, VIN = VDD. Down: banks on VDD, VIN = 0.
 
+* The default reltol of 1e-3 leaves errors near 1 mV on nodes that settle slowly, larger than
+* these figures, so the run is tightened.
+.option reltol=1e-5 vntol=1e-8
+
 Vvdd VDD 0 dc {vdd}
 Vvss VSS 0 dc 0
 Vclk CLKC 0 dc 0

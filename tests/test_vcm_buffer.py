@@ -3,10 +3,11 @@ import tomllib
 from pathlib import Path
 
 import klayout.db as db
+import numpy as np
 import pytest
 from laygo2.object.database import Design
 
-from piers.adc.vcm_buffer import PORTS, BufferError, _Drawing, vcm_buffer
+from piers.adc.vcm_buffer import COLUMNS, DEVICES, PORTS, BufferError, _Drawing, vcm_buffer
 from piers.build import CELLS
 from piers.tech import gds, layer
 
@@ -76,6 +77,15 @@ def test_every_schematic_device_is_placed_at_its_size(built):
         name_model, width, length, fingers = CELL_NAME.match(placed[key].cellname).groups()
         assert (name_model, float(width.replace("p", ".")), float(length.replace("p", ".")), int(fingers)) \
             == (model, w, l, ng)
+
+
+def test_shared_drains_stand_in_line(built):
+    *_, design, _ = built
+    shared = [(nmos, pmos) for nmos, pmos in COLUMNS if DEVICES[nmos][6] == DEVICES[pmos][6]]
+    assert ("XNT", "XPT") in shared and ("XNH", "XPH") in shared
+    for column in shared:
+        centres = {sum(np.asarray(design.instances[key].pins["D0"].xy)[:, 0]) for key in column}
+        assert len(centres) == 1, column
 
 
 def test_ports_sit_on_their_edges(built):

@@ -14,14 +14,14 @@ PMOS = "sg13_lv_pmos"
 # SCHEMATIC SIZES
 # name: (model, finger width um, l um, ng, gate, source, drain)
 DEVICES = {
-    "XNH": (NMOS, 2.0, 0.13, 1, "ST", "VCM", "HOLD"),
-    "XNT": (NMOS, 2.0, 0.13, 8, "ST", "VCM", "TOP"),
+    "XNH": (NMOS, 0.15, 0.13, 1, "ST", "VCM", "HOLD"),
+    "XNT": (NMOS, 1.5, 0.13, 1, "ST", "VCM", "TOP"),
     "XN2": (NMOS, 2.0, 0.13, 1, "STN", "VSS", "ST"),
     "XN1": (NMOS, 1.0, 0.13, 1, "SMPT", "VSS", "STN"),
     "XMN1": (NMOS, 1.0, 1.0, 1, "GN", "M", "GN"),
     "XMN2": (NMOS, 1.0, 1.0, 4, "GN", "VCM", "VDD"),
-    "XPH": (PMOS, 4.0, 0.13, 1, "STN", "VCM", "HOLD"),
-    "XPT": (PMOS, 4.0, 0.13, 8, "STN", "VCM", "TOP"),
+    "XPH": (PMOS, 1.0, 0.5, 1, "STN", "VCM", "HOLD"),
+    "XPT": (PMOS, 4.0, 0.5, 2, "STN", "VCM", "TOP"),
     "XP2": (PMOS, 4.0, 0.13, 1, "STN", "VDD", "ST"),
     "XP1": (PMOS, 2.0, 0.13, 1, "SMPT", "VDD", "STN"),
     "XMP1": (PMOS, 5.0, 1.0, 2, "GP", "M", "GP"),
@@ -29,6 +29,7 @@ DEVICES = {
 }
 # Each PMOS stands over the NMOS in the same column, so the drains they share meet on one Metal2 stub.
 COLUMNS = (("XNH", "XPH"), ("XNT", "XPT"), ("XN2", "XP2"), ("XN1", "XP1"), ("XMN1", "XMP1"), ("XMN2", "XMP2"))
+NMOS_OF = {pmos: nmos for nmos, pmos in COLUMNS}
 # PMOS rings and their bodies. MP1 and MP2 each have an NWell of their own.
 WELLS = {"VDD": ("XPH", "XPT", "XP2", "XP1"), "M": ("XMP1",), "VCM": ("XMP2",)}
 RING_ORDER = ("VDD", "M", "VCM")
@@ -64,6 +65,7 @@ CHANNEL_MARGIN = 300
 STRAP_HEIGHT = 800
 PIN_WIDTH = 500
 TOP_WIDTH = 1000  # TOP carries the charge of the whole array
+TRUNK_SPACE = 2000  # TOP trunk to HOLD trunk
 EDGE_MARGIN = 500
 VIA_PITCH = 410  # V1.b, V2.b with the 190 nm cut
 RING_VIA_PITCH = 1000
@@ -133,6 +135,28 @@ def _columns(instance):
                   key=lambda item: item[1][0])
 
 
+def _nmos_offset(templates, nmos, pmos):
+    """How far the NMOS stands right of the PMOS in its column."""
+    if nmos == "XMN2":
+        return MN2_SHIFT
+    if DEVICES[nmos][6] != DEVICES[pmos][6]:
+        return 0
+    # a drain the two share is one straight stub, also when their gate lengths differ
+    centres = [sum(_box(templates[key].pins()["D0"].xy)[::2]) // 2 for key in (pmos, nmos)]
+    return centres[0] - centres[1]
+
+
+def _groups(values, reach):
+    """Sorted values split where two neighbours stand reach or more apart."""
+    groups = []
+    for value in values:
+        if groups and value - groups[-1][-1] < reach:
+            groups[-1].append(value)
+        else:
+            groups.append([value])
+    return groups
+
+
 def _side_via_reach(key, side):
     """How far a gate via placed beside key on side reaches past its Activ, or 0."""
     for _, (where, *keys) in GATE_BARS:
@@ -157,8 +181,11 @@ def vcm_buffer(name="vcm_buffer", tech=None):
     draw = _Drawing(design, tech)
 
     # PLACEMENT
-    # Activ left edges, set by the PMOS row. Its rings of the PMOS row are WELL_GAP apart, NWell to NWell.
+    # Columns from the left, each as wide as the wider of its two devices. The rings of the PMOS row
+    # stand WELL_GAP apart, NWell to NWell.
+    offsets = {nmos: _nmos_offset(templates, nmos, pmos) for nmos, pmos in COLUMNS}
     x = {}
+    column_span = {}
     cursor = 0
     ring_span = {}
     well_edge = None
@@ -169,15 +196,18 @@ def vcm_buffer(name="vcm_buffer", tech=None):
         if well_edge is not None:
             cursor = well_edge + WELL_GAP + NWELL_ENCLOSURE + RING_WIDTH + CONTENT_CLEARANCE + reach_left
         for key in members:
-            x[key] = cursor
-            cursor += widths[key] + DEVICE_GAP
+            nmos = NMOS_OF[key]
+            shift = offsets[nmos]
+            x[key] = cursor - min(shift, 0)
+            x[nmos] = x[key] + shift
+            column_span[key] = column_span[nmos] = (min(x[key], x[nmos]),
+                                                    max(x[key] + widths[key], x[nmos] + widths[nmos]))
+            cursor = column_span[key][1] + DEVICE_GAP
         last = members[-1]
         reach_right = max(int(templates[last].bbox()[1][0]) - widths[last], _side_via_reach(last, "right"))
         ring_span[net] = (x[first] - reach_left - CONTENT_CLEARANCE,
                           x[last] + widths[last] + reach_right + CONTENT_CLEARANCE)
         well_edge = ring_span[net][1] + RING_WIDTH + NWELL_ENCLOSURE
-    for nmos, pmos in COLUMNS:
-        x[nmos] = x[pmos] + (MN2_SHIFT if nmos == "XMN2" else 0)
 
     # ROWS
     nmos_keys = [key for key in DEVICES if DEVICES[key][0] == NMOS]
@@ -230,21 +260,23 @@ def vcm_buffer(name="vcm_buffer", tech=None):
     gate_vias = []
     for members, (where, *keys) in GATE_BARS:
         net = DEVICES[members[0]][4]
-        first, last = placed[members[0]], placed[members[-1]]
         if where == "gap":
-            via_x = (x[keys[0]] + widths[keys[0]] + x[keys[1]]) // 2
+            via_x = (column_span[keys[0]][1] + column_span[keys[1]][0]) // 2
         elif where == "left":
             via_x = x[keys[0]] - GATE_VIA_REACH
         else:
             via_x = x[keys[0]] + widths[keys[0]] + GATE_VIA_REACH
-        # a lone finger's strap is taller and grows away from the row, so the bar keeps to its row side
-        strap = _box(first.pins["G"].xy)
+        # A lone finger's strap is taller and grows away from the row, and a narrow finger's strap starts
+        # closer to it, so the bar keeps to the row side of the strap that stands furthest from the row.
+        straps = [_box(placed[key].pins["G"].xy) for key in members]
         if DEVICES[members[0]][0] == PMOS:
-            low, high = strap[3] - GATE_BAR, strap[3]
+            high = min(strap[3] for strap in straps)
+            low = high - GATE_BAR
         else:
-            low, high = strap[1], strap[1] + GATE_BAR
-        right_end = _box(last.pins["G"].xy)[2]
-        draw.rect(min(strap[0], via_x - PAD // 2), low, max(right_end, via_x + PAD // 2), high, "Metal1", net)
+            low = max(strap[1] for strap in straps)
+            high = low + GATE_BAR
+        left_end, right_end = straps[0][0], straps[-1][2]
+        draw.rect(min(left_end, via_x - PAD // 2), low, max(right_end, via_x + PAD // 2), high, "Metal1", net)
         via_y = (low + high) // 2
         draw.via("via1", via_x, via_y, net)
         gate_vias.append((net, via_x, via_y))
@@ -288,6 +320,12 @@ def vcm_buffer(name="vcm_buffer", tech=None):
     by_net = {}
     for net, tx, ty in terminals:
         by_net.setdefault(net, []).append((tx, ty))
+    hold_x = by_net["HOLD"][0][0]
+    top_xs = [tx for tx, _ in by_net["TOP"]]
+    # the TOP trunk stands over the TOP drains unless that brings it within TRUNK_SPACE of HOLD
+    top_x = max((min(top_xs) + max(top_xs)) // 2, hold_x + PIN_WIDTH // 2 + TRUNK_SPACE + TOP_WIDTH // 2)
+    top_x = top_x // 5 * 5
+    trunk_span = {"TOP": (top_x - TOP_WIDTH // 2, top_x + TOP_WIDTH // 2)}
     track_boxes = {}
     for net, points in by_net.items():
         y = track_y[net] if net != "HOLD" else track_y["TOP"]
@@ -296,18 +334,26 @@ def vcm_buffer(name="vcm_buffer", tech=None):
         xs = sorted({tx for tx, _ in points})
         if net == "HOLD":
             continue
-        if len(xs) == 1 and net not in lane_x:
-            continue
         height = track_height[net]
         cuts = [y] if height < 2 * VIA_PITCH else [y - VIA_PITCH // 2, y + VIA_PITCH // 2]
-        for tx in xs:
+        # Stubs of one net that stand closer than a pad and a space are bridged on Metal2 and share one
+        # cut, because their pads would leave a notch under M2.b and their cuts would break V2.b.
+        groups = _groups(xs, PAD + METAL_SPACE)
+        for group in groups:
+            if len(group) > 1:
+                draw.rect(group[0] - PAD // 2, cuts[0] - PAD // 2, group[-1] + PAD // 2, cuts[-1] + PAD // 2,
+                          "Metal2", net)
+        if len(groups) == 1 and net not in lane_x and net not in trunk_span:
+            continue
+        for group in groups:
             for cy in cuts:
-                draw.via("via2", tx, cy, net)
-        track_boxes[net] = draw.rect(xs[0] - PAD // 2, y - height // 2, xs[-1] + PAD // 2, y + height // 2,
-                                     "Metal3", net)
+                draw.via("via2", group[0], cy, net)
+        x0, x1 = xs[0] - PAD // 2, xs[-1] + PAD // 2
+        if net in trunk_span:
+            x0, x1 = min(x0, trunk_span[net][0]), max(x1, trunk_span[net][1])
+        track_boxes[net] = draw.rect(x0, y - height // 2, x1, y + height // 2, "Metal3", net)
 
     # EDGES
-    hold_x = by_net["HOLD"][0][0]
     left = min(rings[net]["bound"][0] for net in rings) - EDGE_MARGIN
     right = lane_x["GN"] + PIN_WIDTH // 2 + EDGE_MARGIN
     bottom = rings["VSS"]["outer"][1] + RING_WIDTH - STRAP_HEIGHT
@@ -324,7 +370,6 @@ def vcm_buffer(name="vcm_buffer", tech=None):
             draw.via("via1", start + k * RING_VIA_PITCH, strap_y, net)
 
     # PORT WIRES
-    top_x = (_columns(placed["XNT"])[0][1][0] + _columns(placed["XNT"])[-1][1][2]) // 2 // 5 * 5
     top_trunk = draw.rect(top_x - TOP_WIDTH // 2, bottom, top_x + TOP_WIDTH // 2, track_boxes["TOP"][3],
                           "Metal3", "TOP")
     hold_y = track_y["TOP"]

@@ -89,6 +89,16 @@ laygo2 is a laygo2 ``Design`` of templates on placement and routing grids, writt
        Metal4 lanes, the four guard rings, the supply straps and one pSD over each PMOS row are
        laygo2 rectangles. Only the leaf cells below (MOS templates and vias) are drawn with
        ``klayout.db``
+   * - ``sar_core``
+     - ``piers/adc/sar_core.py`` (no parameters, ``doc/sar_core.rst``)
+     - ``netlists/sar_core.spice``, with ``cc_cap_array_10b_exit.spice``, ``bit_switches.spice``,
+       ``vcm_buffer.spice``, ``rppd_ladder.spice`` and ``strongarm.spice`` by ``.include``
+     - laygo2: the designs of ``cc_cap_array`` (with ``top_exit``), ``bit_switches``,
+       ``vcm_buffer``, ``strongarm`` and ``rppd_ladder`` are copied in at fixed offsets, and the hold
+       capacitor is a ``cap_cmim`` PCell template instance. Vias are instances. The bank channel, the
+       TOP and HOLD routes, the bias taps, the supply rails and trunks are laygo2 rectangles, and the
+       Via1 and Via2 cuts on the comparator's gate straps are drawn as rectangles on the cut layers.
+       Nothing is placed on a laygo2 placement grid at this level
 
 A ring cell holds one probe transistor (1 um / 0.13 um, ``sg13_lv_nmos`` in a ptap ring and
 ``sg13_lv_pmos`` in an ntap ring) whose body is the ring's net, because LVS refuses a cell whose
@@ -152,5 +162,5 @@ These cells are referenced by the laygo2 cells and are not signed off alone.
 Not built yet
 -------------
 
-``cascode_mirror``, ``npn_array``, ``sar_core``, ``sar_logic``, ``sar_adc`` and ``bipolar_frontend``
-are not built yet. ``signoff/pending`` lists each of them.
+``cascode_mirror``, ``npn_array``, ``sar_logic``, ``sar_adc`` and ``bipolar_frontend`` are not built
+yet. ``signoff/pending`` lists each of them.

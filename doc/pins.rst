@@ -50,31 +50,35 @@ sar_core
 --------
 
 ``sar_core`` has the bit controls, the sampling controls, the comparator clock and the comparator
-outputs as ports. Their names are fixed by the issue that builds the cell.
+outputs as ports. The SAR logic drives them.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 14 60
+   :widths: 18 14 68
 
    * - Pin
      - Direction
      - Description
-   * - bit controls
-     - input
-     - Three-way switch of each bit (VIN, VDD, VSS).
-   * - sampling controls
-     - input
-     - Non-overlapping edges of the sampling switches (top plate and hold capacitor to VCM,
-       bottom plates to VIN).
-   * - comparator clock
-     - input
-     - Clock of the StrongARM latch.
-   * - comparator outputs
-     - output
-     - Decision of the comparator.
    * - VIN
      - input
-     - Analog input, 0 to VDD.
+     - Analog input, 0 to VDD, on every bottom plate while SMPB is high.
+   * - SMPT
+     - input
+     - High joins the top plate and the hold capacitor to VCM. Its falling edge samples.
+   * - SMPB
+     - input
+     - High puts every bank on VIN. It must fall after SMPT, half a clock cycle later.
+   * - BIT9 to BIT0
+     - input
+     - With SMPB low, a high bit puts its bank on VDD and a low bit on VSS. BIT9 must be high and
+       the others low when SMPB falls. BT goes to VSS whenever SMPB is low.
+   * - CLKC
+     - input
+     - Comparator clock, high to decide, low to reset.
+   * - OUTP, OUTN
+     - output
+     - Decision. OUTP is high when the DAC voltage set by BIT9 to BIT0 lies above the sampled VIN,
+       so the logic clears the trial bit.
    * - VCMT
      - output, analog
      - VCM divider tap (VDD/2), as on ``sar_adc``.
@@ -84,6 +88,9 @@ outputs as ports. Their names are fixed by the issue that builds the cell.
    * - VSS
      - ground
      -
+
+The layout also labels the top plate ``TOP``, the hold capacitor ``HOLD`` and the buffer output
+``VCM``, so that benches can probe them on the extracted netlist.
 
 bipolar_frontend
 ----------------

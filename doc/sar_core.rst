@@ -1,0 +1,203 @@
+sar_core
+========
+
+``sar_core`` is the analog half of the ADC: the 10-bit binary DAC with bottom-plate sampling, a
+three-way switch for each bank, the VCM divider and buffer, the hold capacitor and the StrongARM
+comparator. The SAR logic drives its bit controls, its two sampling controls and the comparator clock
+(ports in ``doc/pins.rst``).
+
+Circuit
+-------
+
+During sampling every bottom plate sits on VIN while the top plate and the hold capacitor sit on VCM.
+SMPT falls first and isolates the top plate and the hold capacitor at the same edge. SMPB falls half
+a clock cycle later, with BIT9 high, so the bottom plates move to the MSB trial and the top plate
+settles at VCM + k (V_DAC - VIN). The comparator sees the top plate on INP and the hold capacitor on
+INN, so a VCM disturbance left at the sampling edge is common to both inputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Part
+     - Design
+   * - DAC
+     - ``cc_cap_array`` at 10 bits with ``top_exit``: the two middle dummies of the top row are left
+       out and a TopMetal1 strap of TOP leaves through a cut in the dummy ring (130 dummies)
+   * - bank switches
+     - ``bit_switches``: NMOS+PMOS gate to VIN, PMOS to VDD, NMOS to VSS, 0.15 um and 0.3 um a unit
+       and scaled with the unit count (B9 has 32 fingers), each bank with a NAND and a NOR driver,
+       and BT on VSS outside sampling
+   * - divider
+     - ``rppd_ladder``, 12 units of 246 kOhm, tapped at GP (2), VCMT (6) and GN (10). Because the
+       same current flows through the two outer sections, GN + GP = VDD and VCMT is VDD/2 by the
+       ratio alone
+   * - buffer
+     - class-AB source follower: diodes MN1 and MP1 across GN and GP set the current of the followers
+       MN2 and MP2 (1:4). The PMOS bodies sit on their sources, which brings VSG near VGS of the
+       NMOS, and VCM lands within 10 mV of VDD/2 at every corner
+   * - top-plate and hold switches
+     - ``vcm_buffer``: NMOS 1.5 um / 0.13 um and PMOS 8 um / 0.5 um for the top plate, scaled with
+       the capacitance for the hold capacitor
+   * - hold capacitor
+     - ``cap_cmim`` 28 um x 28 um, 1180 fF by hand (1.5 fF/um2 and 0.04 fF/um)
+   * - comparator
+     - ``strongarm`` (``doc/comparator.rst``)
+
+Top-plate leakage
+-----------------
+
+The first drawing (commit ec9292b) used 16 um and 32 um switches of 0.13 um length for the top
+plate. With the top plate near VDD at ff and 85 degC the off PMOS drained 12 mV in 6 us, about 9 LSB.
+This was found with a schematic transient that held the MSB trial for one conversion, the method that
+``benches/droop.sp`` now keeps. Operating points of single devices, run by hand outside the
+repository, gave the reason: a 0.13 um PMOS leaks about ten times more than a 0.5 um one at that
+corner (1.18 nA/um against 0.12 nA/um at 0.63 V), while the 0.5 um device conducts better at ss_cold
+(137 kOhm um against 446 kOhm um at 0.54 V). The switch now uses a 0.5 um PMOS and a small NMOS,
+which keeps the settling at ss_cold and cuts the drift to the ``droop`` figure below. The residue
+halves every cycle, so the error of a conversion is a fraction of that figure.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Bench
+     - Method
+   * - ``linearity``
+     - ``piers/bench/linearity.py`` on the extracted netlist. Every bank samples VIN = VDD, the top
+       plate floats, BT drops to VSS, then each bank falls to VSS and returns, 200 ns apart. A bank's
+       weight is its top-plate step over VDD, averaged over the fall and the rise, which cancels a
+       linear drift. The attenuation k is the sum of the weights. ``piers.model.sar``
+       (``doc/sar_model.rst``) gives DNL and INL without noise, and ENOB with the comparator noise at
+       the 0.3 LSB limit, the kT/C of a 1 pF hold capacitor and of the DAC, referred to the input
+       through k
+   * - ``vcm_settling``
+     - full-scale input steps (0 to VDD and VDD to 0) with the 2.5 us sampling window. Prints the top
+       plate against VDD/2 and against the hold capacitor at the sampling edge
+   * - ``droop``
+     - the MSB trial held for one conversion (6.25 us) with VIN at 2 % and 98 % of VDD, where the top
+       plate is furthest from VCM. Prints the drift in LSB
+
+``vcm_settling`` and ``droop`` tighten ngspice to ``reltol=1e-5``. At the default of 1e-3 a
+schematic run at ss_cold left the driver outputs and the bottom plates about 1 mV off their rails,
+relaxing over microseconds, and read a drift of 1.25 LSB where the tightened run reads 0.007 LSB.
+The ``linearity`` bench keeps the default, because its readings are differences taken 200 ns apart.
+On the extracted netlist of commit ec9292b its weights agreed within 0.012 units between a 1 ns and a
+10 ns step at tt, and within 0.001 units between ``reltol`` of 1e-4 and 1e-5 at ff_hot (runs of the
+bench's deck by hand).
+
+Results
+-------
+
+``signoff run signoff/sar_adc.toml`` at commit fc34d38, on the extracted netlist. The specification rows take 40 mismatch samples at tt, the project's rows the
+five corners without mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 24 30
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+   * - ``dnl`` (40 samples)
+     - 0.5 LSB
+     - 0.281 LSB
+     - tt, sample 5
+   * - ``inl`` (40 samples)
+     - 1 LSB
+     - 0.156 LSB
+     - tt, sample 5
+   * - ``enob`` (40 samples)
+     - 9.0 bit
+     - 9.342 bit
+     - tt, sample 26
+   * - ``dnl_corners``
+     - 0.5 LSB
+     - 0.203 LSB
+     - ff_hot
+   * - ``inl_corners``
+     - 1 LSB
+     - 0.109 LSB
+     - ff_hot
+   * - ``enob_corners``
+     - 9.0 bit
+     - 9.379 bit
+     - ff_hot
+   * - ``attenuation``
+     - 0.9 or more
+     - 0.984
+     - ff_hot
+   * - ``attenuation_mc``
+     - 0.9 or more
+     - 0.986
+     - tt, sample 26
+   * - ``weight_error``
+     - 0.1 units
+     - 0.030 units
+     - tt
+   * - ``top_plate_error``
+     - 20 mV
+     - 10.8 mV
+     - ss_cold
+   * - ``top_hold_error``
+     - 0.25 mV
+     - 0.221 mV
+     - ss_cold
+   * - ``droop``
+     - 1 LSB
+     - 0.576 LSB
+     - ff_hot
+
+The weights at tt read 511.97, 256.02, 128.01, 64.004, 31.996, 16.001, 8.001, 4.001, 1.9998 and
+0.9998 units for B9 to B0, and 0.9975 units for BT, against the unit counts. This is the comparison by
+hand that ``weight_error`` holds to 0.1 units, which a bank of twice its size or two swapped banks
+would break by 1 unit or more. At ff_hot the MSB
+reads 511.90 units. On the schematic of commit 49b7ee0 at ff_hot (``signoff sim ... linearity
+--schematic``), the MSB error is 0.076 units with the comparator on TOP and 0.011 units with its input
+moved off TOP in a copy of the netlist, so most of it comes from the input pair's gate capacitance,
+which changes over the MSB's large step.
+
+The DNL figures step in 1/64 LSB, the resolution of the ramp. ``make mc SAMPLES=N`` runs the
+``linearity`` bench with more samples outside CI (``signoff sim``), and was not run for this note.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - ``msb_unit_removed``
+     - one B9 unit left out of the array, layout and schematic
+     - ``spec:dnl`` (a missing code, DNL near -1 LSB)
+   * - ``cap_array_spacing_cut``
+     - one unit moved 0.15 um towards its neighbour, plates 0.09 um apart
+     - ``drc``
+   * - ``dac_top_plate_shorted``
+     - a TopVia1 from the TOP sheet onto the bottom plate of a B9 unit
+     - ``lvs``
+
+Layout
+------
+
+The array sits at the origin. Its bank buses run under it and are extended to the left, where each
+bank has a Metal3 riser down to its own Metal2 track in a channel under the buses. The switch cell's
+Metal3 pins rise to those tracks, so no net crosses another on one layer. Over the array, the TOP
+strap drops through a via stack to Metal3 and feeds the buffer's top-plate switch and the comparator's
+INP. The hold capacitor stands over the comparator, the ladder beside the buffer. VSS runs on Metal4
+and VDD on Metal5, in two trunks left of the cell and in rails under the top blocks, and the VSS trunk
+also ties the array's Metal4 shield.
+
+The comparator's gate straps are 0.26 um tall and lie 0.22 um from the pair's Metal2 straps, so the
+input vias are a Via1 cut and a Via2 cut on a 0.2 um Metal2 bar rather than via cells, whose pads
+would overhang the strap.
+
+The cell is 46 475 um2 (bounding box, from ``signoff run``), which leaves the rest of the 0.1 mm2
+area row for the SAR logic and the top level.

@@ -4,9 +4,10 @@ Design review
 This is the project's table of design-review findings on the plan, with the fix we adopted for each
 and the test or run that covers it. The blocks built so far are the capacitor array
 (``cc_cap_array``, twelve sizes with the ``cap_ratio`` bench), the guard rings, the differential
-pair with its ``offset`` bench, the rppd ladder with its ``ladder`` bench, all signed off by ``signoff run signoff/primitives.toml``, and the
-comparator ``strongarm`` with its ``noise`` and ``decision`` benches in
-``signoff run signoff/sar_adc.toml``.
+pair with its ``offset`` bench and the rppd ladder with its ``ladder`` bench, all signed off by
+``signoff run signoff/primitives.toml``. In ``signoff run signoff/sar_adc.toml`` stand the
+comparator ``strongarm`` with its ``noise`` and ``decision`` benches, and the ADC core ``sar_core``
+with its ``linearity``, ``vcm_settling`` and ``droop`` benches.
 Where a test is not built yet, the table names the bench or pending row that will carry it. A fault
 that does not fail on its copy is also recorded here as a listed miss.
 
@@ -31,8 +32,11 @@ Findings
        tt (hundreds of LSB, 9 dB lost near fs/2). A stiff divider draws over 10 uA at ff.
      - A class-AB source follower (about 1 uA) drives VCM. A hold capacitor of at least 1 pF,
        released with the top plate, is the comparator reference, so VCM errors reach both inputs.
-     - not built yet, carried by the ``conversion`` bench on ``sar_adc``
-       (``unbuilt:bench/carry_codes``, with case 2 of the second review)
+     - The ``vcm_settling`` bench on the extracted ``sar_core`` steps the input 0 to VDD and VDD to 0
+       across a 2.5 us window: the top plate lands within 10.8 mV of VDD/2 (row of 20 mV) and within
+       0.22 mV of the hold capacitor (row of 0.25 mV) at every corner, at commit fc34d38
+       (``doc/sar_core.rst``). The carry codes after such steps wait for the ``conversion`` bench on
+       ``sar_adc`` (``unbuilt:bench/carry_codes``, with case 2 of the second review)
    * - 2
      - Front-end outputs cannot charge the DAC after a multiplexer change
      - serious
@@ -50,8 +54,10 @@ Findings
        1.08 V. With the 0.2 LSB target the total is 0.36 LSB against the 0.3 LSB limit.
      - The hold capacitor of finding 1 (at least 1 pF, 0.066 LSB), a separate ENOB term.
      - The ``noise`` bench drives both comparator inputs from ideal sources and meets 0.182 LSB at
-       worst (``doc/comparator.rst``). The hold capacitor's kT/C is not built yet and is carried by
-       ``linearity`` (``unbuilt:cell/sar_core``)
+       worst (``doc/comparator.rst``). The ``linearity`` bench adds the kT/C of a 1 pF hold
+       capacitor (the drawn one is 1.18 pF) and of the DAC to the comparator's 0.3 LSB, referred to
+       the input through the measured attenuation, and meets ENOB 9.34 bit at worst over 40 samples
+       at commit fc34d38
    * - 4
      - Comparator offset does not cancel in mu
      - moderate
@@ -69,7 +75,8 @@ Findings
      - A pitch of 4.04 um, and no same-bit Metal5 shape longer than 10 um (rule Mn.f).
      - DRC of ``cc_cap_array_4b`` and ``cc_cap_array_10b`` in
        ``signoff run signoff/primitives.toml`` at commit 27e60bc. Both are clean, the 10-bit array
-       at 4.04 um pitch.
+       at 4.04 um pitch. ``sar_core``, which holds the array, is clean in DRC at commit fc34d38, and
+       the ``cap_array_spacing_cut`` fault fails its DRC.
    * - 6
      - Shrinking the comparator tail lowers the noise
      - moderate
@@ -110,8 +117,10 @@ Findings
        fault runs that extract it again and repeat 40 samples exceed 60 minutes on 2 cores.
      - The comparator is a separate cell for ``noise`` and its faults. We target 30 minutes on
        8 cores and measure extraction and conversion times before adding benches.
-     - not built yet, carried by a timed ``signoff run`` of both configurations with faults, also
-       on two cores outside CI, once ``sar_core`` and ``sar_adc`` exist
+     - The pex step of six cells, ``sar_core`` among them, takes 6 s.
+       ``signoff run signoff/sar_adc.toml`` with its four faults took 14 min 51 s on 8 cores at
+       commit fc34d38, the specification rows 8 min and the faults 7 min (``doc/flow_times.rst``). The run on two cores and the conversion bench are not done
+       yet, so the budget stays open for ``sar_adc``
    * - 10
      - The guard-ring check trusts the generator it must catch
      - moderate
@@ -264,3 +273,43 @@ Found while building
      - Subcircuits named ``diff_pair`` or starting with ``diff_pair_`` are pairs.
      - ``test_sized_pair_cells_count_as_pairs`` and ``make check-guard-rings`` on all four pair
        cells and ``strongarm``
+   * - 10
+     - The first ``sar_core`` (commit ec9292b) sampled the top plate through 16 um and 32 um switches
+       of 0.13 um length. A schematic transient that held the MSB trial for one conversion at ff_hot
+       lost 12 mV of the top plate to the off PMOS in 6 us, about 9 LSB, and 6.7 mV to the NMOS on
+       the other side. The static ``linearity`` bench did not show it, because it averages a fall and
+       a rise of each bank.
+     - A 0.5 um PMOS (8 um) and a 1.5 um NMOS for the top plate, with the hold switch scaled to the
+       capacitance (``doc/sar_core.rst``).
+     - ``droop`` row (1 LSB over a conversion at the largest residue), 0.58 LSB at ff_hot, and
+       ``top_hold_error``, 0.22 mV at ss_cold, in ``signoff run signoff/sar_adc.toml`` at commit
+       fc34d38
+   * - 11
+     - The VCM buffer's PMOS followers with their bodies on VDD put VCM 48 mV to 58 mV above the
+       divider's mid-point over the five corners (schematic operating points run by hand), because
+       VSG of the PMOS then exceeds VGS of the NMOS.
+     - The bodies of MP1 and MP2 sit on their sources, in NWells of their own, and the NMOS are sized
+       against them (``netlists/vcm_buffer.spice``).
+     - ``top_plate_error`` row (20 mV from VDD/2 after a full-scale step), 10.8 mV at ss_cold at commit
+       fc34d38
+   * - 12
+     - At the default ``reltol`` of 1e-3 a schematic ``droop`` run at ss_cold read 1.25 LSB of drift.
+       The driver outputs and the bottom plates sat about 1 mV off their rails and relaxed over
+       microseconds, an error of the integration, since the same deck at ``reltol=1e-5`` read
+       0.007 LSB.
+     - ``vcm_settling`` and ``droop`` set ``reltol=1e-5 vntol=1e-8``.
+     - the two benches at every corner in ``signoff run signoff/sar_adc.toml``
+   * - 13
+     - The ``linearity`` bench reads the MSB 0.10 units low at ff_hot (0.03 units at tt), mostly from
+       the gate capacitance of the comparator input, which changes over the MSB's large top-plate
+       step (0.076 units on the schematic at ff_hot, 0.011 units with the input moved off TOP).
+     - None. The weights stay well inside the DNL and INL rows, so the check of the weights against
+       the unit counts runs at tt only.
+     - ``dnl_corners`` and ``inl_corners`` (0.20 and 0.11 LSB at ff_hot) and ``weight_error`` at tt
+       (0.030 units) at commit fc34d38
+   * - 14
+     - The ``linearity`` bench steps one bank at a time from one top-plate level, so it does not see
+       what changes with the state of a conversion: charge lost to leakage while a residue is large,
+       and a top-plate capacitance that differs from trial to trial.
+     - None yet. The ``droop`` row bounds the first, and a transistor-level conversion will show both.
+     - ``unbuilt:bench/carry_codes`` and ``unbuilt:bench/lone_conversion`` in ``signoff/pending``

@@ -161,6 +161,12 @@ reads 511.90 units. On the schematic of commit 49b7ee0 at ff_hot (``signoff sim 
 moved off TOP in a copy of the netlist, so most of it comes from the input pair's gate capacitance,
 which changes over the MSB's large step.
 
+The attenuation is checked against a second estimate. The array is 1024 units of 10.955 fF
+(``unit_cap`` of the primitives at tt), 11.22 pF. The comparator's INP device (32 um / 0.5 um in 8
+fingers) has a gate capacitance of 132 fF at 0.6 V in an AC run of that device alone, and the switch
+drains and the TOP wiring add some 20 fF by layout, so k is about 11.22 / (11.22 + 0.15) = 0.987. The
+bench reads 0.9856 at tt, 165 fF of parasitic capacitance, within 10 % of the estimate.
+
 The DNL figures step in 1/64 LSB, the resolution of the ramp. ``make mc SAMPLES=N`` runs the
 ``linearity`` bench with more samples outside CI (``signoff sim``), and was not run for this note.
 

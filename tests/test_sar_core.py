@@ -58,3 +58,9 @@ def test_input_via_off_the_gate_strap_is_refused(monkeypatch):
     monkeypatch.setattr(core, "INP_VIA_X", -2000)
     with pytest.raises(core.CoreError, match="INP"):
         core.sar_core(name="sar_core_bad")
+
+
+def test_top_via_stack_off_the_exit_strap_is_refused(monkeypatch):
+    monkeypatch.setattr(core, "EXIT_VIA_Y", 139000)
+    with pytest.raises(core.CoreError, match="exit strap"):
+        core.sar_core(name="sar_core_low_stack")

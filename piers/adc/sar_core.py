@@ -9,7 +9,7 @@ from piers.adc.bit_switches import bit_switches
 from piers.adc.strongarm import strongarm
 from piers.adc.vcm_buffer import vcm_buffer
 from piers.primitives.banks import bank_names
-from piers.primitives.cc_cap_array import cc_cap_array
+from piers.primitives.cc_cap_array import EXIT_REACH, cc_cap_array
 from piers.primitives.guard_ring import ring_bounds
 from piers.primitives.rppd_ladder import rppd_ladder
 
@@ -155,13 +155,14 @@ def sar_core(name="sar_core", tech=None):
     array_pins = core.absorb(array, 0, 0, "dac_")
     exit_x = _centre(array_facts["top_exit"])[0]
     exit_top = _box(array_facts["top_exit"])[3]
-    if not exit_top - 3000 < EXIT_VIA_Y - LANDING // 2 and EXIT_VIA_Y + LANDING // 2 <= exit_top:
-        raise CoreError(f"the TOP via stack at y = {EXIT_VIA_Y} nm is off the exit strap, which ends at {exit_top} nm")
+    if not exit_top - EXIT_REACH < EXIT_VIA_Y - LANDING // 2 < EXIT_VIA_Y + LANDING // 2 <= exit_top:
+        raise CoreError(f"the TOP via stack at y = {EXIT_VIA_Y} nm is not on the exit strap between the frame "
+                        f"({exit_top - EXIT_REACH} nm) and its end ({exit_top} nm)")
     array_left = min(box[0] for box in array_pins.values())
 
     # BANK SWITCHES
     switches, switch_facts = bit_switches(name=f"{name}_switches", tech=tech)
-    sx0, sy0, sx1, sy1 = switch_facts["bound"]
+    sx0, _, sx1, sy1 = switch_facts["bound"]
     bus = {bank: _box(array_pins[bank]) for bank in banks}
     lowest_bus = min(box[1] for box in bus.values())
     track_y = {bank: lowest_bus - CHANNEL_GAP - CHANNEL_PITCH * index for index, bank in enumerate(banks)}
@@ -239,10 +240,8 @@ def sar_core(name="sar_core", tech=None):
     core.horizontal(inputs["INN"][1], hold_x, inputs["INN"][0], "Metal3", net="HOLD")
 
     # HOLD CAPACITOR
-    unit = sg13.nm(HOLD_UM)
     capacitor = tech.pcell_template("cmim", {"w": f"{HOLD_UM:g}u", "l": f"{HOLD_UM:g}u"})
     (kx0, ky0), (kx1, ky1) = np.asarray(capacitor.bbox(), dtype=int).tolist()
-    cap_pins = {key: _box(pin.xy) for key, pin in capacitor.pins().items()}
     cap_y = comparator_box[3] + HOLD_CAP_GAP
     instance = capacitor.generate(name="CH")
     cap_dx, cap_dy = HOLD_CAP_X - kx0, cap_y - ky0
@@ -267,7 +266,7 @@ def sar_core(name="sar_core", tech=None):
 
     # LADDER
     ladder, ladder_facts = rppd_ladder(name=f"{name}_divider", tech=tech)
-    lbx0, lby0, lbx1, lby1 = ladder_facts["bounds"]
+    lbx0, lby0, lbx1, _ = ladder_facts["bounds"]
     ladder_ring = ring_bounds(ladder_facts["ring_box"], "ptap")
     ladder_dx = buffer_box[0] - LADDER_SPACE - lbx1
     ladder_dy = BLOCK_Y - lby0

@@ -20,6 +20,10 @@ The first `make` creates the virtual environment `.venv` with the system's site 
 command that `signoff` starts, runs in that environment. `PDK_ROOT` must hold `ihp-sg13g2` (default
 `/opt/pdk`).
 
+`make mc SAMPLES=N` runs the `linearity` bench of `sar_core` with N mismatch samples on the extracted
+netlist (`signoff sim`), outside CI. A sample took about 20 s of one core in a run by hand at commit
+ec9292b.
+
 `.ci/run` is what CI runs. It installs the Debian packages that the machine lacks (`make`, `patch`,
 `python3-venv`), stops with a message when a sign-off tool is missing, and then runs `make` and
 `make check`, as above.
@@ -55,13 +59,13 @@ and via cells in by name.
 | --- | --- |
 | `piers/tech` | SG13G2 layer table (read from the kit), manufacturing grid, PCell bridge, via cells, laygo2 grids and templates, GDS writer |
 | `piers/primitives` | primitive generators (`cc_cap_array`, `guard_ring`, `diff_pair`, `rppd_ladder`) and the DAC bank definitions (`banks.py`) |
-| `piers/adc` | ADC generators: the comparator (`strongarm`, `doc/comparator.rst`), the VCM buffer (`vcm_buffer`, `doc/vcm_buffer.rst`) and the bank switches (`bit_switches`, `doc/bit_switches.rst`) |
-| `piers/bench` | bench commands that signoff runs on extracted netlists, and the comparator's S-curve check (`make check-trnoise`) |
+| `piers/adc` | ADC generators: the comparator (`strongarm`, `doc/comparator.rst`), the VCM buffer (`vcm_buffer`, `doc/vcm_buffer.rst`), the bank switches (`bit_switches`, `doc/bit_switches.rst`) and the ADC core that joins them to the DAC (`sar_core`, `doc/sar_core.rst`) |
+| `piers/bench` | bench commands that signoff runs on extracted netlists (`cap_ratio`, `ladder`, `linearity`), and the comparator's S-curve check (`make check-trnoise`) |
 | `piers/spice.py` | ngspice runs of the project's own checks at the sign-off corners |
 | `piers/model` | behavioural models, so far the SAR conversion loop with DNL, INL and ENOB (`doc/sar_model.rst`) |
 | `piers/checks` | own layout checks, so far the guard-ring check (`doc/guard_rings.rst`) |
 | `netlists/` | schematics, one SPICE subcircuit a cell, written apart from the generators |
-| `benches/` | ngspice decks that signoff runs (`noise`, `decision`, `offset`) |
+| `benches/` | ngspice decks that signoff runs (`noise`, `decision`, `offset`, `vcm_settling`, `droop`) |
 | `signoff/` | configurations, the locked limits and `pending` |
 | `doc/` | design notes, cell table, design-review table, flow times |
 | `tests/` | unit tests, `tests/cases/` for own inputs, `tests/faults/` for fault patches and build steps |

@@ -313,3 +313,13 @@ Found while building
        and a top-plate capacitance that differs from trial to trial.
      - None yet. The ``droop`` row bounds the first, and a transistor-level conversion will show both.
      - ``unbuilt:bench/carry_codes`` and ``unbuilt:bench/lone_conversion`` in ``signoff/pending``
+   * - 15
+     - In ``.ci/run`` at commit 7661484 the build of the ``msb_unit_removed`` fault stopped with
+       ``FileNotFoundError: /tmp/bondpad_code_pre.py`` while two other fault builds ran beside it. The
+       kit's PCell library writes its preprocessed modules under fixed names in the temporary folder
+       and deletes them after loading, so builds that start together delete each other's files. Eight
+       loads at once, three times, failed once in 24 before the fix and never after (runs by hand).
+     - ``piers/tech/pcell.py`` loads the library with the temporary folder pointed at a folder of the
+       process's own.
+     - the four faults of ``signoff run signoff/sar_adc.toml``, whose builds run together, in
+       ``.ci/run``

@@ -2,6 +2,7 @@
 
 import re
 import sys
+import tempfile
 
 import klayout.db as db
 
@@ -28,10 +29,18 @@ def _load_kit(kit):
     for path in (tech, tech / "pycell4klayout-api" / "source" / "python"):
         if str(path) not in sys.path:
             sys.path.append(str(path))
-    try:
-        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
-    except ImportError as error:
-        raise TechError(f"the kit's PCell library does not load: {error}") from error
+    # The kit's library writes its preprocessed modules under fixed names in the temporary folder and
+    # deletes them after the import, so two builds that start together delete each other's files. Each
+    # process loads it from a folder of its own.
+    previous = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="piers-pycell-") as folder:
+        tempfile.tempdir = folder
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        except ImportError as error:
+            raise TechError(f"the kit's PCell library does not load: {error}") from error
+        finally:
+            tempfile.tempdir = previous
     library = db.Library.library_by_name(LIBRARY)
     if library is None:
         raise TechError(f"PCell library {LIBRARY} is not registered")

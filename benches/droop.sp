@@ -1,6 +1,4 @@
 * droop: top-plate drift over one conversion (10 cycles of 625 ns) at the largest residue of either sign
-* The MSB trial is set before the bottom plates leave VIN, as the SAR logic does. VIN = 2 % of VDD puts
-* the floating top plate near VDD, VIN = 98 % near VSS, where the off switches to VCM leak the most.
 
 * The default reltol of 1e-3 leaves errors near 1 mV on nodes that settle slowly, larger than
 * these figures, so the run is tightened.
@@ -9,6 +7,8 @@
 Vvdd VDD 0 dc {vdd}
 Vvss VSS 0 dc 0
 Vclk CLKC 0 dc 0
+* MSB trial set before the bottom plates leave VIN, as the SAR logic does. VIN at 2 % of VDD leaves
+* the floating top plate near VDD and VIN at 98 % near VSS, where the off switches leak the most.
 Vlow BITL 0 dc 0
 Vmsb BIT9 0 dc {vdd}
 Vvin VIN 0 PWL(0 {0.02*vdd} 9.2u {0.02*vdd} 9.202u {0.98*vdd})

@@ -1,6 +1,4 @@
-* vcm_settling: top-plate error from VDD/2 at the sampling edge after full-scale input steps
-* Each case holds the top plate at VCM with the banks on the old code, then puts every bank on VIN
-* for the 2.5 us sampling window. Up: banks on VSS, VIN = VDD. Down: banks on VDD, VIN = 0.
+* vcm_settling: top-plate error from VDD/2 and from the hold capacitor at the sampling edge after full-scale input steps
 
 * The default reltol of 1e-3 leaves errors near 1 mV on nodes that settle slowly, larger than
 * these figures, so the run is tightened.
@@ -9,6 +7,8 @@
 Vvdd VDD 0 dc {vdd}
 Vvss VSS 0 dc 0
 Vclk CLKC 0 dc 0
+* Each case holds the top plate on VCM with the banks on the old code, then puts every bank on VIN
+* for the 2.5 us window. Up: banks from VSS to VIN = VDD. Down: banks from VDD to VIN = 0.
 Vvin VIN 0 PWL(0 {vdd} 5u {vdd} 5.002u 0)
 Vsmpt SMPT 0 PWL(0 {vdd} 4.5u {vdd} 4.502u 0 6u 0 6.002u {vdd})
 Vsmpb SMPB 0 PWL(0 0 2u 0 2.002u {vdd} 4.8u {vdd} 4.802u 0 8u 0 8.002u {vdd})

@@ -40,7 +40,8 @@ INN, so a VCM disturbance left at the sampling edge is common to both inputs.
      - ``vcm_buffer``: NMOS 1.5 um / 0.13 um and PMOS 8 um / 0.5 um for the top plate, scaled with
        the capacitance for the hold capacitor
    * - hold capacitor
-     - ``cap_cmim`` 28 um x 28 um, 1180 fF by hand (1.5 fF/um2 and 0.04 fF/um)
+     - ``cap_cmim`` 28 um x 28 um, 1180 fF by hand (1.5 fF/um2 and 0.04 fF/um), and 1062 fF at the
+       ``cap_bcs`` corner, which scales both densities by 0.9
    * - comparator
      - ``strongarm`` (``doc/comparator.rst``)
 

@@ -221,7 +221,7 @@ def sar_core(name="sar_core", tech=None):
         if not (strap[0] + PAD <= x <= strap[2] - PAD and strap[1] < y < strap[3]):
             raise CoreError(f"the {port} via at ({x}, {y}) is off the comparator's gate strap {strap}")
         core.rect(x - CUT // 2, y - CUT // 2, x + CUT // 2, y + CUT // 2, "Via1")
-        core.rect(x - PAD // 2, y - BAR // 2, x + BAR_REACH, y + BAR // 2, "Metal2", port)
+        core.rect(x - PAD // 2, y - BAR // 2, x + BAR_REACH, y + BAR // 2, "Metal2", {"INP": "TOP", "INN": "HOLD"}[port])
         core.rect(x + VIA2_STEP - CUT // 2, y - CUT // 2, x + VIA2_STEP + CUT // 2, y + CUT // 2, "Via2")
         inputs[port] = (x + VIA2_STEP, y)
 

@@ -35,7 +35,8 @@ INN, so a VCM disturbance left at the sampling edge is common to both inputs.
    * - buffer
      - class-AB source follower: diodes MN1 and MP1 across GN and GP set the current of the followers
        MN2 and MP2 (1:4). The PMOS bodies sit on their sources, which brings VSG near VGS of the
-       NMOS, and VCM lands within 10 mV of VDD/2 at every corner
+       NMOS. After a full-scale step the top plate lands within 10.8 mV of VDD/2 at every corner
+       (``top_plate_error`` below)
    * - top-plate and hold switches
      - ``vcm_buffer``: NMOS 1.5 um / 0.13 um and PMOS 8 um / 0.5 um for the top plate, scaled with
        the capacitance for the hold capacitor

@@ -51,8 +51,8 @@ Top-plate leakage
 
 The first drawing (commit ec9292b) used 16 um and 32 um switches of 0.13 um length for the top
 plate. With the top plate near VDD at ff and 85 degC the off PMOS drained 12 mV in 6 us, about 9 LSB.
-This was found with a schematic transient that held the MSB trial for one conversion, the method that
-``benches/droop.sp`` now keeps. Operating points of single devices, run by hand outside the
+This was found with a schematic transient, run by hand, that held the MSB trial for one conversion,
+the method that ``benches/droop.sp`` now keeps. Operating points of single devices, run by hand outside the
 repository, gave the reason: a 0.13 um PMOS leaks about ten times more than a 0.5 um one at that
 corner (1.18 nA/um against 0.12 nA/um at 0.63 V), while the 0.5 um device conducts better at ss_cold
 (137 kOhm um against 446 kOhm um at 0.54 V). The switch now uses a 0.5 um PMOS and a small NMOS,
@@ -83,9 +83,10 @@ Benches
      - the MSB trial held for one conversion (6.25 us) with VIN at 2 % and 98 % of VDD, where the top
        plate is furthest from VCM. Prints the drift in LSB
 
-``vcm_settling`` and ``droop`` tighten ngspice to ``reltol=1e-5``. At the default of 1e-3 a
-schematic run at ss_cold left the driver outputs and the bottom plates about 1 mV off their rails,
-relaxing over microseconds, and read a drift of 1.25 LSB where the tightened run reads 0.007 LSB.
+``vcm_settling`` and ``droop`` tighten ngspice to ``reltol=1e-5``. At the default of 1e-3,
+``signoff sim signoff/sar_adc.toml droop --schematic`` left the driver outputs and the bottom plates
+at ss_cold about 1 mV off their rails, relaxing over microseconds, and read a drift of 1.25 LSB. The
+same deck with the tighter option, run by hand, read 0.007 LSB.
 The ``linearity`` bench keeps the default, because its readings are differences taken 200 ns apart.
 On the extracted netlist of commit ec9292b its weights agreed within 0.012 units between a 1 ns and a
 10 ns step at tt, and within 0.001 units between ``reltol`` of 1e-4 and 1e-5 at ff_hot (runs of the
@@ -94,8 +95,9 @@ bench's deck by hand).
 Results
 -------
 
-``signoff run signoff/sar_adc.toml`` at commit fc34d38, on the extracted netlist. The specification rows take 40 mismatch samples at tt, the project's rows the
-five corners without mismatch.
+``signoff run signoff/sar_adc.toml`` at commit fc34d38, on the extracted netlist. The
+specification rows take 40 mismatch samples at tt, the project's rows the five corners without
+mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -157,8 +159,7 @@ five corners without mismatch.
 The weights at tt read 511.97, 256.02, 128.01, 64.004, 31.996, 16.001, 8.001, 4.001, 1.9998 and
 0.9998 units for B9 to B0, and 0.9975 units for BT, against the unit counts. This is the comparison by
 hand that ``weight_error`` holds to 0.1 units, which a bank of twice its size or two swapped banks
-would break by 1 unit or more. At ff_hot the MSB
-reads 511.90 units. On the schematic of commit 49b7ee0 at ff_hot (``signoff sim ... linearity
+would break by 1 unit or more. At ff_hot the MSB reads 511.90 units. On the schematic of commit 49b7ee0 at ff_hot (``signoff sim ... linearity
 --schematic``), the MSB error is 0.076 units with the comparator on TOP and 0.011 units with its input
 moved off TOP in a copy of the netlist, so most of it comes from the input pair's gate capacitance,
 which changes over the MSB's large step.
@@ -191,6 +192,9 @@ Faults
    * - ``dac_top_plate_shorted``
      - a TopVia1 from the TOP sheet onto the bottom plate of a B9 unit
      - ``lvs``
+
+All three, and the comparator's ``comparator_pair_shrunk``, are caught in the run at commit fc34d38.
+With the MSB unit removed, ``dnl`` reads 0.78 LSB to 1 LSB over the 40 samples.
 
 Layout
 ------

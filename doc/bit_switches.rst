@@ -23,7 +23,8 @@ Banks of 32 units and more are split into fingers of 16 units (2.4 um NMOS, 4.8 
 Floorplan
 ---------
 
-The cell is 102.0 um wide and 22.98 um tall, with its origin at the lower left corner. It has four
+The cell is 102.0 um wide and 22.98 um tall (``python -m piers.build build/gds bit_switches`` at
+commit 6d72a1e), with its origin at the lower left corner. It has four
 rows, each in its own guard ring, from the bottom up:
 
 - the NMOS logic row (ptap ring), gates up
@@ -131,8 +132,9 @@ The cell was signed off for DRC, LVS and extraction with ``make`` and
    * - PEX
      - 382.7 fF of wiring, no wire resistance (the configuration extracts capacitance only)
 
-No bench simulates the cell, so settling of the banks, the VIN strap resistance and the switch
-charge injection are not measured. The guard-ring check has nothing to judge here, because it
+No bench simulates the cell alone. Inside ``sar_core`` the ``linearity``, ``vcm_settling`` and
+``droop`` benches drive it (``doc/sar_core.rst``), but the settling of each bank, the VIN strap
+resistance and the switch charge injection are not measured as figures of their own. The guard-ring check has nothing to judge here, because it
 covers pairs and bipolar devices only. The LEF abstract is not made yet. ``tests/test_bit_switches.py``
 checks the device count and sizes against the schematic, the port layers and edges, and the supply
 straps.

@@ -211,5 +211,6 @@ The comparator's gate straps are 0.26 um tall and lie 0.22 um from the pair's Me
 input vias are a Via1 cut and a Via2 cut on a 0.2 um Metal2 bar rather than via cells, whose pads
 would overhang the strap.
 
-The cell is 46 475 um2 (bounding box, from ``signoff run``), which leaves the rest of the 0.1 mm2
+The cell is 46 475 um2 (bounding box, ``sar_core.area_um2`` of ``signoff run signoff/sar_adc.toml``
+at commit fc34d38), which leaves the rest of the 0.1 mm2
 area row for the SAR logic and the top level.

@@ -31,8 +31,9 @@ HOLD to VCM. The schematic is ``netlists/vcm_buffer.spice`` and the generator is
      - 1 / 0.5
      - 1
 
-The PMOS switches are 0.5 um long because a 0.13 um PMOS leaks about ten times more at ff and 85 degC,
-which would drain the floating top plate during a conversion. The hold switches are scaled with the
+The PMOS switches are 0.5 um long because a 0.13 um PMOS leaks about ten times more at ff and 85 degC
+(single-device operating points run by hand, ``doc/sar_core.rst``), which would drain the floating
+top plate during a conversion. The hold switches are scaled with the
 hold capacitance, so HOLD follows a VCM disturbance as the top plate does.
 
 The body of MP1 is M and the body of MP2 is VCM, so each of them sits in an NWell of its own with an

@@ -99,6 +99,18 @@ laygo2 is a laygo2 ``Design`` of templates on placement and routing grids, writt
        TOP and HOLD routes, the bias taps, the supply rails and trunks are laygo2 rectangles, and the
        Via1 and Via2 cuts on the comparator's gate straps are drawn as rectangles on the cut layers.
        Nothing is placed on a laygo2 placement grid at this level
+   * - ``sar_logic``
+     - ``piers/adc/sar_logic.py`` (no parameters, ``doc/sar_logic.rst``)
+     - ``netlists/sar_logic.spice``, with the bit slice as the subcircuit ``sar_logic_slice``
+     - laygo2: the bit slice is a laygo2 design of five kit standard cells placed on the site grid
+       and routed by ``piers/tech/rows.py``, written as the cell ``sar_logic_slice`` and placed ten
+       times as a template. The 27 control cells and their fill are placed and routed the same way
+       in three rows (cell ``sar_logic_control``). The pin stubs (Metal2), tracks (Metal3), trunks
+       (Metal4) and the CLK spines (Metal5) are wires of laygo2 routing grids whose rows and columns
+       are the track pitch and the pin positions, and every via is an instance. At the top level the
+       fill cells of the margins are kit cells, and the wires that join the slices, the control rows
+       and the edges are laygo2 wires. Only the Metal2 supply straps at the left edge are drawn as
+       rectangles
 
 A ring cell holds one probe transistor (1 um / 0.13 um, ``sg13_lv_nmos`` in a ptap ring and
 ``sg13_lv_pmos`` in an ntap ring) whose body is the ring's net, because LVS refuses a cell whose
@@ -158,9 +170,18 @@ These cells are referenced by the laygo2 cells and are not signed off alone.
    * - ``via1`` to ``via4``, ``topvia1``, ``vmim``
      - ``piers/tech/vias.py``
      - ``klayout.db``
+   * - ``via1_v``, ``via1_h``, ``via2_s``, ``via3_s``, ``via4_s``
+     - ``piers/tech/vias.py``, the vias of standard-cell routing, whose pads meet the least enclosure
+       and are no wider than a 0.2 um wire (``via1_v`` and ``via1_h`` differ in the direction of the
+       Metal1 pad, which must fit inside the kit cell's pin)
+     - ``klayout.db``
+   * - ``sg13g2_*`` (standard cells)
+     - the kit's ``sg13g2_stdcell.gds``, copied by name; size and Metal1 pins from the kit's LEF
+       (``piers/tech/stdcell.py``)
+     - kit layout, unchanged
 
 Not built yet
 -------------
 
-``cascode_mirror``, ``npn_array``, ``sar_logic``, ``sar_adc`` and ``bipolar_frontend`` are not built
-yet. ``signoff/pending`` lists each of them.
+``cascode_mirror``, ``npn_array``, ``sar_adc`` and ``bipolar_frontend`` are not built yet.
+``signoff/pending`` lists each of them.

@@ -7,7 +7,8 @@ and the test or run that covers it. The blocks built so far are the capacitor ar
 pair with its ``offset`` bench and the rppd ladder with its ``ladder`` bench, all signed off by
 ``signoff run signoff/primitives.toml``. In ``signoff run signoff/sar_adc.toml`` stand the
 comparator ``strongarm`` with its ``noise`` and ``decision`` benches, and the ADC core ``sar_core``
-with its ``linearity``, ``vcm_settling`` and ``droop`` benches.
+with its ``linearity``, ``vcm_settling`` and ``droop`` benches, and the SAR logic ``sar_logic`` with
+its ``logic``, ``logic_corners`` and ``logic_restart`` benches.
 Where a test is not built yet, the table names the bench or pending row that will carry it. A fault
 that does not fail on its copy is also recorded here as a listed miss.
 
@@ -154,7 +155,8 @@ change that builds the part.
        with a wrong code.
      - A sampled rising edge of START clears EOC and all sequencer bits and loads cycle 0 from
        any state. Tested from no bit set, two bits set, and a START edge in mid-conversion.
-     - ``unbuilt:cell/sar_logic``
+     - built: the ``restart_errors`` row of the ``logic_restart`` bench at ss_cold and ff_hot, guarded by the fault
+       ``done_clear_removed`` (``doc/sar_logic.rst``)
    * - 2
      - The ``conversion`` order (0, centre of code 511, VDD, centre of code 512) has no full-scale
        step. Each is about VDD/2 (6.5 pC at 1.2 V, not the 13 pC the VCM buffer must handle), and
@@ -323,3 +325,36 @@ Found while building
        process's own.
      - the four faults of ``signoff run signoff/sar_adc.toml``, whose builds run together, in
        ``.ci/run``
+   * - 16
+     - The first ``logic`` bench ran the extracted ``sar_logic`` with the trapezoidal rule at a
+       100 ns step. Flops missed clock edges or took wrong states in late conversions, and every node
+       rang, with no fault in the logic. Gear at trtol 7 and 3 stopped at ff_cold and ss_cold on a
+       time step too small, a few ns after a clock edge, and read codes wrong in some runs that went
+       through. Runs by hand in an earlier session whose commits were lost, and again in this change
+       (``doc/sar_logic.rst``, Numerics).
+     - Gear at trtol=1, 0.1 ns edges, a PWL clock written edge by edge and a sample switch that
+       follows a tanh of its gate (``doc/sar_logic.rst``).
+     - ``code_errors`` at tt and ``code_errors_corners`` at five corners, in ``signoff run
+       signoff/sar_adc.toml``
+   * - 17
+     - With CLK on Metal3 tracks along the rows the CLK net had 152 fF of wiring, and the logic drew
+       1.19 uA at tt, over the plan's 1.0 uA.
+     - CLK on Metal5 spines over the slice rows: 45.6 fF of wiring and 0.91 uA at tt.
+     - ``supply_current_logic`` at every corner
+   * - 18
+     - The comparator clock rose once in the first half of cycle 0: SMPT clears DONE at the rising
+       edge, and SMPB, which also holds CLKC low, rises only half a cycle later. The comparator
+       fired while the top plate was being sampled. Seen on the wave of the ``logic`` bench at tt.
+     - G0, which is high from half a cycle before cycle 0 to its middle, is a third input of the
+       gate that enables CLKC.
+     - ``clkc_errors`` at every corner: conversions of the ``logic_corners`` bench without exactly
+       ten CLKC pulses
+   * - 19
+     - At ff_hot the kit's low-voltage standard cells leak 0.87 uA in this logic (21 nA a flop), so
+       the logic's supply current is about 2 uA there against the 1.0 uA of the plan. At ff_cold the
+       current is 11 % over the budget (1.110 uA, ``doc/sar_logic.rst``).
+     - None that meets the row. Code gates (``a21o``) that pass the decision only in the slice with
+       the token took 6 % off at ff_cold and 8 % at ff_hot. The attempts and the leakage analysis are
+       in ``doc/sar_logic.rst``.
+       The plan's supply sum should carry the logic at ff_hot near 2 uA.
+     - ``sar_adc:spec:supply_current_logic`` in ``signoff/pending``

@@ -75,3 +75,47 @@ At commit 1ce00b3 the comparator's S-curve check was the longest step. Its 16 tr
 decisions each run eight at a time. The 1024-unit array extracts in about 2 s with wiring
 capacitance only (``parasitics = "c"``, the default). The plan's budget for a transistor-level
 conversion stays open, because that bench does not exist yet.
+
+SAR logic benches
+-----------------
+
+Before the SAR logic, ``make check`` alone in a clean clone of commit 34001d1 took 451.9 s of wall
+time and 1637 s user plus 19 s system time, 27.6 core-minutes, alone on the machine. That leaves
+about 72 of the 100 core-minutes of the plan for the SAR logic benches.
+
+A conversion of the extracted ``sar_logic`` at trtol=1 costs 90 to 130 s of one core (9 to 10 s a
+microsecond of simulated time at ss_cold, runs by hand listed in ``doc/sar_logic.rst``), against the
+17 s that the plan's note gives for a conversion of the schematic core. Eight codes and the
+restart cases at all five corners, with the fault's run of the restart row at each corner, would
+cost about 140 core-minutes, so the benches run as ``doc/sar_logic.rst`` (Coverage) says:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corners
+     - Simulated time a corner
+     - Time a corner
+   * - ``logic`` (eight codes)
+     - tt
+     - 82.5 us
+     - 636 s
+   * - ``logic_corners`` (682 and 341)
+     - five
+     - 22.5 us
+     - 194 to 217 s
+   * - ``logic_restart`` (three cases)
+     - ss_cold, ff_hot
+     - 43.1 us
+     - 393 s at ss_cold, 376 s at ff_hot
+   * - ``done_clear_removed`` fault (the restart row again)
+     - ss_cold, ff_hot, one after the other
+     - 43.1 us
+     - as ``logic_restart``
+
+The times are those of the bench commands in ``signoff run signoff/sar_adc.toml`` on the working
+tree of this change (parent 34001d1), read from the times of their files, while the other runs of
+that sign-off shared the eight cores. Their sum with the fault's two runs is about 53
+core-minutes.
+
+

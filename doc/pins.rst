@@ -92,6 +92,35 @@ outputs as ports. The SAR logic drives them.
 The layout also labels the top plate ``TOP``, the hold capacitor ``HOLD`` and the buffer output
 ``VCM``, so that benches can probe them on the extracted netlist.
 
+sar_logic
+---------
+
+``sar_logic`` drives ``sar_core`` by the same names, so ``sar_adc`` joins SMPT, SMPB, BIT9 to BIT0,
+CLKC and OUTP pin to pin. OUTN of ``sar_core`` is not used by the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - CLK, START
+     - input
+     - as on ``sar_adc``
+   * - OUTP
+     - input
+     - comparator decision from ``sar_core``
+   * - SMPT, SMPB, BIT9 to BIT0, CLKC
+     - output
+     - to the ports of ``sar_core`` of the same names
+   * - D9 to D0, EOC
+     - output
+     - as on ``sar_adc``; D is low while EOC is low
+   * - VDD, VSS
+     - supply
+     -
+
 bipolar_frontend
 ----------------
 

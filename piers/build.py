@@ -8,6 +8,7 @@ from pathlib import Path
 from piers import tech as sg13
 from piers.adc.bit_switches import bit_switches
 from piers.adc.sar_core import sar_core
+from piers.adc.sar_logic import sar_logic
 from piers.adc.strongarm import strongarm
 from piers.adc.vcm_buffer import vcm_buffer
 from piers.primitives.cc_cap_array import cc_cap_array
@@ -72,6 +73,7 @@ CELLS.update({name: functools.partial(rppd_ladder, name=name, **params) for name
 CELLS["vcm_buffer"] = functools.partial(vcm_buffer, name="vcm_buffer")
 CELLS["bit_switches"] = functools.partial(bit_switches, name="bit_switches")
 CELLS["sar_core"] = functools.partial(sar_core, name="sar_core")
+CELLS["sar_logic"] = functools.partial(sar_logic, name="sar_logic")
 
 
 def build(cell, folder):

@@ -15,6 +15,7 @@ from .grid import MANUFACTURING_GRID, OffGridError, nm, on_grid
 from .layers import KIT, TechError, layer, layer_table
 from .mos import MODELS, MosError, check_size, mos_template
 from .pcell import PCellBridge
+from .stdcell import StdCells
 from .vias import draw_vias, via_bbox
 
 # GRID CONSTANTS (nm)
@@ -39,10 +40,43 @@ class Technology:
         self.vias = db.Layout()
         self.vias.dbu = 0.001
         self.via_cells = draw_vias(self.vias)
+        self._stdcells = None
+        # cells that generators build from designs of their own, such as a bit slice placed ten times
+        self.generated = db.Layout()
+        self.generated.dbu = 0.001
+
+    @property
+    def stdcells(self):
+        if self._stdcells is None:
+            self._stdcells = StdCells(self.kit)
+        return self._stdcells
 
     @property
     def sources(self):
-        return [self.bridge.layout, self.vias]
+        found = [self.bridge.layout, self.vias, self.generated]
+        return found + ([self._stdcells.layout] if self._stdcells is not None else [])
+
+    def stdcell_template(self, name):
+        """A laygo2 template of a kit standard cell, placed by its site box."""
+        return self.stdcells.template(name, LIBNAME)
+
+    def design_template(self, design, pins=None):
+        """Build design into the generated cells and return a template of it with its bounding box and pins.
+
+        pins maps a pin name to (layer, box); by default the design's own pins are used.
+        """
+        from .gds import build
+        previous = self.generated.cell(design.name)
+        if previous is not None:  # a second build of the same cell in this process
+            self.generated.delete_cell(previous.cell_index())
+        cell = build(design, self.generated, self.sources)
+        box = cell.bbox()
+        if pins is None:
+            pins = {key: (str(pin.layer[0]), _pin_box(pin.xy)) for key, pin in design.pins.items()}
+        found = {name: Pin(xy=[[x0, y0], [x1, y1]], layer=[metal, "pin"], netname=name)
+                 for name, (metal, (x0, y0, x1, y1)) in pins.items()}
+        return NativeInstanceTemplate(libname=LIBNAME, cellname=design.name,
+                                      bbox=np.array([[box.left, box.bottom], [box.right, box.top]]), pins=found)
 
     def pcell_template(self, name, params, shift=(0, 0), drop=()):
         """A laygo2 template of a static PCell copy, with its bounding box and terminal pins.
@@ -64,6 +98,11 @@ class Technology:
 
     def via_template(self, name):
         return NativeInstanceTemplate(libname=LIBNAME, cellname=name, bbox=np.array(via_bbox(name)), pins={})
+
+
+def _pin_box(xy):
+    (x0, y0), (x1, y1) = np.asarray(xy, dtype=int).tolist()
+    return min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)
 
 
 @functools.lru_cache(maxsize=None)

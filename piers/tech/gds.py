@@ -65,6 +65,8 @@ def _copy_cell(target, sources, name):
     if existing is not None:
         return existing
     for source in sources:
+        if source is target:
+            continue
         cell = source.cell(name)
         if cell is not None:
             copy = target.create_cell(name)
@@ -85,6 +87,13 @@ def write(design, path, sources=(), top=None):
     """Write design as the top cell of a new GDS at path; referenced cells are copied from sources."""
     layout = db.Layout()
     layout.dbu = 0.001
+    build(design, layout, sources, top)
+    layout.write(str(path))
+    return layout
+
+
+def build(design, layout, sources=(), top=None):
+    """Add design to layout as a new cell and return the cell; referenced cells are copied from sources."""
     name = top or design.name
     if not name:
         raise WriterError("the design has no name")
@@ -125,6 +134,4 @@ def write(design, path, sources=(), top=None):
         else:
             pitch_x, pitch_y = _point(instance.pitch, what)
             cell.insert(db.CellInstArray(child.cell_index(), trans, db.Vector(pitch_x, 0), db.Vector(0, pitch_y), columns, rows))
-
-    layout.write(str(path))
-    return layout
+    return cell

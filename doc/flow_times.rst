@@ -118,4 +118,8 @@ tree of this change (parent 34001d1), read from the times of their files, while 
 that sign-off shared the eight cores. Their sum with the fault's two runs is about 53
 core-minutes.
 
-
+``time .ci/run`` in a clean clone of commit 8d9c466, with ``shared/`` beside it and an empty
+``HOME``, alone on the machine: rc 0 in 27 min 7 s of wall time, with 88 min 33 s user plus
+45 s system time, 89.3 core-minutes for the whole of ``.ci/run`` (environment, layouts, tests and
+both sign-offs), under the 100 core-minutes of ``make check``. ``SIGNOFF PASS`` for the primitives
+and ``SIGNOFF OPEN`` for the ADC, whose rows took 794 s and whose five faults 672 s.

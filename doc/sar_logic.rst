@@ -427,7 +427,8 @@ alone on the machine: ``sar_logic`` clean in DRC, LVS (1270 devices) and extract
 ``code_errors`` 0 at tt (eight codes); ``code_errors_corners`` and ``clkc_errors`` 0 at all five
 corners; ``restart_errors`` 0 at ss_cold and ff_hot (all three cases); ``supply_current_logic``
 over 1.0 uA at ff_cold and ff_hot, as above and pending; the fault caught. ``SIGNOFF OPEN``, in
-22 min 41 s of wall time and 75.7 core-minutes (user plus system time).
+22 min 41 s of wall time and 75.7 core-minutes (user plus system time). ``.ci/run`` in a clean
+clone of commit 8d9c466 gave the same figures and verdicts (``doc/flow_times.rst``).
 
 Not yet done: the coverage named under Coverage, the supply current at ff_cold and ff_hot, and
 the fault of the plan (a trial token's clear), which the logic does not depend on.

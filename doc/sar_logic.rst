@@ -235,7 +235,7 @@ core-minutes against the 100 of ``make check``, of which the rest of the project
 The rest, eight codes at ss_cold, ss_hot, ff_cold and ff_hot and the restart cases at tt, ss_hot
 and ff_cold, is not run. ``signoff/pending`` cannot carry it, because its rows must stand on the
 locked list, so the two rows say it in their reasons and issue 9 stays open for it. Faster
-integration (below) is the way to close it within the budget.
+integration would close it within the budget; none found so far runs every case (below).
 
 Numerics
 ~~~~~~~~
@@ -266,7 +266,7 @@ parent commit 34001d1):
      - two codes wrong
    * - Gear, trtol=3, ``abstol=1e-10``
      - ss_cold; eight codes
-     - all right; 6.4 s a us
+     - all right; 6.4 s a us (see below for the other corners)
    * - Gear, trtol=3
      - ff_cold and ss_cold; eight codes
      - all right at ff_cold (6.9 s a us); at ss_cold stopped on a time step too small at node CLK,
@@ -282,13 +282,29 @@ kit ``sg13g2_buf_2`` as the clock driver and with the behavioural driver. A capa
 driver's inner node, ``rshunt``, a larger ``gmin``, ``itl4=100``, 1 ns clock edges and 5 ns strobe
 edges did not remove those stops. trtol=1 with 0.1 ns edges has not stopped in any run so far.
 
-The stops end with the time step at 1.25e-19 s. One explanation, which fits but was not tested
-beyond the run named next: there the charge of a node, some fF times a volt, divided by the step is
-a current whose rounding error in double precision is about 1e-11 A, above the default ``abstol`` of
-1e-12 A, so Newton cannot meet its current test however small the step gets, and a larger
-``abstol`` lets such a step pass. trtol=3 with ``abstol=1e-10`` ran the ss_cold case that had
-stopped and read every code right, in two thirds of the time of trtol=1; it is one run at one
-corner, so the deck keeps trtol=1 until that setting has run every bench at every corner.
+The stops end with the time step at 1.25e-19 s. One explanation was that there the charge of a
+node divided by the step is a current whose rounding error in double precision, about 1e-11 A, is
+above the default ``abstol`` of 1e-12 A, so that Newton cannot meet its current test however small
+the step gets. A larger ``abstol`` does not remove the stops, so that explanation does not hold, or
+not alone. Runs by hand after commit 8d9c466 (the same driver, on the extracted cell of that
+commit), Gear at trtol=3 with ``abstol=1e-10``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Cases
+     - Result
+   * - eight codes, each corner
+     - all right at all five corners; 0.909 uA at tt over seven conversions, against 0.913 uA at
+       trtol=1
+   * - 682 and 341 (``corners``), tt, ss_cold, ss_hot
+     - all right; 6.9 to 7.8 s a us, against 8.6 to 9.6 s a us at trtol=1 in the sign-off
+   * - restart cases, each corner
+     - all right at tt, ss_cold, ss_hot and ff_hot; at ff_cold stopped on a time step too small at
+       node CLK at 21.40 us, 2 ns after a strobe edge
+
+That setting saves about a fifth of the time and still stops, so the deck keeps trtol=1.
 
 Supply current
 --------------

@@ -339,20 +339,24 @@ Found while building
    * - 17
      - With CLK on Metal3 tracks along the rows the CLK net had 152 fF of wiring, and the logic drew
        1.19 uA at tt, over the plan's 1.0 uA.
-     - CLK on Metal5 spines over the slice rows: 45.6 fF of wiring and 0.91 uA at tt.
+     - CLK on Metal5 spines over the slice rows: 45.6 fF of wiring and 0.91 uA at tt (both in an
+       earlier session whose commits were lost; 47.1 fF and 0.913 uA over seven conversions in
+       ``.ci/run`` at commit 8d9c466).
      - ``supply_current_logic`` at every corner
    * - 18
      - The comparator clock rose once in the first half of cycle 0: SMPT clears DONE at the rising
        edge, and SMPB, which also holds CLKC low, rises only half a cycle later. The comparator
-       fired while the top plate was being sampled. Seen on the wave of the ``logic`` bench at tt.
+       fired while the top plate was being sampled. Seen on the wave of the ``logic`` bench at tt,
+       in an earlier session whose commits were lost.
      - G0, which is high from half a cycle before cycle 0 to its middle, is a third input of the
        gate that enables CLKC.
      - ``clkc_errors`` at every corner: conversions of the ``logic_corners`` bench without exactly
        ten CLKC pulses
    * - 19
-     - At ff_hot the kit's low-voltage standard cells leak 0.87 uA in this logic (21 nA a flop), so
+     - At ff_hot the kit's low-voltage standard cells leak 0.87 uA in this logic (21 nA a flop, an
+       operating point of an earlier session, ``doc/sar_logic.rst``), so
        the logic's supply current is about 2 uA there against the 1.0 uA of the plan. At ff_cold the
-       current is 11 % over the budget (1.110 uA, ``doc/sar_logic.rst``).
+       current is 11 % over the budget (1.110 uA, ``.ci/run`` at commit 8d9c466).
      - None that meets the row. Code gates (``a21o``) that pass the decision only in the slice with
        the token took 6 % off at ff_cold and 8 % at ff_hot. The attempts and the leakage analysis are
        in ``doc/sar_logic.rst``.

@@ -312,7 +312,8 @@ Supply current
 The budget of the plan is 1.0 uA for the logic and its clock at 100 kS/s, and
 ``supply_current_logic`` holds it at every corner. The figures below are from ``signoff run
 signoff/sar_adc.toml`` on the working tree of this change (parent commit 34001d1), once with the
-``nand2b`` code gate and once with the ``a21o`` that the cell now has:
+``nand2b`` code gate and once with the ``a21o`` that the cell now has. ``.ci/run`` at commit
+8d9c466 gave the ``a21o`` figures again, to the last digit printed:
 
 .. list-table:: Supply current of ``sar_logic`` over the conversion of 341 (``logic_corners``)
    :header-rows: 1

@@ -173,6 +173,16 @@ def test_garbled_wave_line_fails():
         logic.parse_wave("\n".join(lines))
 
 
+def test_wave_with_time_running_back_or_a_nan_fails():
+    lines = _wave({}, [0.0, 2e-6, 1e-6]).splitlines()
+    with pytest.raises(BenchError, match="backwards"):
+        logic.parse_wave("\n".join(lines))
+    lines = _wave({}, [0.0, 1e-6, 2e-6]).splitlines()
+    lines[2] = lines[2].replace("0.000000000e+00", "nan", 1)
+    with pytest.raises(BenchError, match="not finite"):
+        logic.parse_wave("\n".join(lines))
+
+
 def test_empty_wave_or_a_read_outside_it_fails():
     with pytest.raises(BenchError, match="empty"):
         logic.parse_wave("")
@@ -214,6 +224,21 @@ def test_bit_between_levels_reads_as_no_code():
     assert logic.conversion_error(None, 0, 1) == 1
 
 
+@pytest.mark.parametrize("share, bit", [(0.24, 0), (0.26, None), (0.74, None), (0.76, 1)])
+def test_levels_just_past_the_unclear_band(share, bit):
+    wave = _conversion(0, [0.0, VDD, VDD, 0.0])
+    columns = dict(wave.columns, d2=(0.0, 0.0, share * VDD, 0.0))
+    assert logic.read_code(logic.Wave(wave.times, columns), 1e-6, VDD) == (None if bit is None else bit << 2)
+
+
+@pytest.mark.parametrize("levels, edges", [([0.0, 0.69, 0.69, 0.69], 0), ([0.0, 0.71, 0.71, 0.71], 1),
+                                           ([0.0, 0.8, 0.31, 0.8], 1), ([0.0, 0.8, 0.29, 0.8], 2)])
+def test_eoc_edges_just_past_each_level(levels, edges):
+    times = [index * 1e-7 for index in range(4)]
+    wave = logic.parse_wave(_wave({"eoc": [share * VDD for share in levels]}, times))
+    assert logic.rising_edges(wave, "eoc", 0.0, 4e-7, VDD) == edges
+
+
 def test_eoc_edges_need_both_levels():
     times = [index * 1e-7 for index in range(6)]
     ripple = logic.parse_wave(_wave({"eoc": [0.0, 0.6 * VDD, 0.4 * VDD, 0.8 * VDD, 0.4 * VDD, 0.9 * VDD]}, times))
@@ -238,7 +263,8 @@ def test_restart_cases_are_summed(errors, total):
     assert sum(values.values()) == total
 
 
-@pytest.mark.parametrize("tokens, error", [((VDD, VDD), 0), ((VDD, 0.0), 1), ((0.0, VDD), 1)])
+@pytest.mark.parametrize("tokens, error", [((VDD, VDD), 0), ((VDD, 0.0), 1), ((0.0, VDD), 1),
+                                           ((0.51 * VDD, VDD), 0), ((0.49 * VDD, VDD), 1), ((VDD, 0.49 * VDD), 1)])
 def test_two_bit_case_needs_both_tokens(tokens, error):
     nodes = NODES + ("xdut.r4", "xdut.g2")
     levels = {f"d{k}": [VDD * (173 >> k & 1)] * 4 for k in range(logic.BITS)}
@@ -296,11 +322,17 @@ def test_clkc_errors_count_conversions_off_ten(counts, errors):
     assert logic.strobe_errors(counts) == errors
 
 
-def test_supply_current_of_the_wrong_sign_fails():
+@pytest.mark.parametrize("mode", ["codes", "corners"])
+@pytest.mark.parametrize("idd", [1e-6, 0.0])
+def test_supply_current_of_the_wrong_sign_or_zero_fails(mode, idd):
     checks = (logic.Check(341, 0.0, 1500.0, 1000.0),)
     with pytest.raises(BenchError, match="not positive"):
-        logic.figures("codes", logic.Plan(0, (), (), checks, 1500.0), _conversion(341, [0.0, VDD, VDD, 0.0]),
-                      {"idd_avg": 1e-6, "clock_avg": 0.0}, VDD)
+        logic.figures(mode, logic.Plan(0, (), (), checks, 1500.0), _conversion(341, [0.0, VDD, VDD, 0.0]),
+                      {"idd_avg": idd, "clock_avg": 0.0}, VDD)
+
+
+def test_corner_figures_are_those_of_the_codes():
+    assert _figures("corners", (341, 682)) == _figures("codes", (341, 682))
 
 
 def test_runs_only_under_signoff(monkeypatch):

@@ -15,7 +15,9 @@ Xsw VIN SMPB BIT9 BIT8 BIT7 BIT6 BIT5 BIT4 BIT3 BIT2 BIT1 BIT0 B9 B8 B7 B6 B5 B4
 * VCM divider taps GP, VCMT and GN, buffer and sampling switches
 Xdiv VSS GP VCMT GN VDD VSS rppd_ladder
 Xbuf TOP HOLD SMPT GN GP VCM VDD VSS vcm_buffer
-* hold capacitor and comparator
-XCH HOLD VSS cap_cmim w=28u l=28u m=1
+* hold capacitor, as large as the top plate: two plates over the divider and one over the comparator
+XCH1 HOLD VSS cap_cmim w=47.5u l=69.3u m=1
+XCH2 HOLD VSS cap_cmim w=47.5u l=69.3u m=1
+XCH3 HOLD VSS cap_cmim w=29.6u l=29.6u m=1
 Xcmp TOP HOLD CLKC OUTP OUTN VDD VSS strongarm
 .ends sar_core

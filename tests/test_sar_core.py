@@ -45,13 +45,33 @@ def test_blocks_stand_clear_of_each_other(built):
     assert buffer[1] == comparator[1] == core.BLOCK_Y
 
 
-def test_hold_capacitor_is_at_least_one_picofarad():
+def test_hold_capacitor_matches_the_top_plate():
     text = (ROOT / "netlists" / "sar_core.spice").read_text()
-    width, length = (float(value) for value in re.search(r"(?m)^XCH HOLD VSS cap_cmim w=([\d.]+)u l=([\d.]+)u", text).groups())
-    assert (width, length) == (core.HOLD_UM, core.HOLD_UM)
-    # 1.5 fF/um2 x 784 um2 + 0.04 fF/um x 112 um = 1176 fF + 4.48 fF = 1180.48 fF by hand
-    assert hand_unit_capacitance(width, length) == pytest.approx(1180.48)
-    assert hand_unit_capacitance(width, length) >= 1000
+    sizes = [(float(w), float(l)) for w, l in re.findall(r"(?m)^XCH\d HOLD VSS cap_cmim w=([\d.]+)u l=([\d.]+)u", text)]
+    assert sizes == [*core.HOLD_PLATES, (core.HOLD_CORNER_UM, core.HOLD_CORNER_UM)]
+    # 1.5 fF/um2 x 3291.75 um2 + 0.04 fF/um x 233.6 um = 4946.969 fF a plate over the ladder, and
+    # 1.5 x 876.16 + 0.04 x 118.4 = 1318.976 fF over the comparator: 11212.914 fF by hand
+    total = sum(hand_unit_capacitance(w, l) for w, l in sizes)
+    assert total == pytest.approx(11212.914)
+    # the array's 1024 units of 2.6 um, 10.556 fF each by the same densities, within 10 %
+    assert total == pytest.approx(1024 * hand_unit_capacitance(2.6, 2.6), rel=0.1)
+    # MIM.g: at most 5625 um2 a device
+    assert all(w * l <= 5625 for w, l in sizes)
+
+
+def test_hold_plates_stand_over_the_ladder_left_of_the_buffer(built):
+    _, facts = built
+    plates, buffer = facts["hold_plates"], facts["buffer_box"]
+    assert len(plates) == len(core.HOLD_PLATES)
+    assert all(a[2] == b[0] for a, b in zip(plates, plates[1:]))
+    assert plates[-1][2] <= buffer[0]
+    assert all(plate[1] >= core.VDD_RAIL_Y + core.RAIL_WIDTH // 2 for plate in plates)
+
+
+def test_hold_plate_past_the_buffer_is_refused(monkeypatch):
+    monkeypatch.setattr(core, "HOLD_PLATES", ((60.0, 69.3), (47.5, 69.3)))
+    with pytest.raises(core.CoreError, match="hold plate 2"):
+        core.sar_core(name="sar_core_wide_plates")
 
 
 def test_input_via_off_the_gate_strap_is_refused(monkeypatch):
@@ -64,3 +84,9 @@ def test_top_via_stack_off_the_exit_strap_is_refused(monkeypatch):
     monkeypatch.setattr(core, "EXIT_VIA_Y", 139000)
     with pytest.raises(core.CoreError, match="exit strap"):
         core.sar_core(name="sar_core_low_stack")
+
+
+def test_hold_stack_on_the_gn_drop_is_refused(monkeypatch):
+    monkeypatch.setattr(core, "HOLD_VIA_X_GAP", 4300)
+    with pytest.raises(core.CoreError, match="runs into the HOLD stack"):
+        core.sar_core(name="sar_core_stack_on_gn")

@@ -14,7 +14,10 @@ from piers.primitives.guard_ring import ring_bounds
 from piers.primitives.rppd_ladder import rppd_ladder
 
 BITS = 10
-HOLD_UM = 28.0  # 1.18 pF cap_cmim, at least 1 pF at every corner
+# Hold capacitor: cap_cmim plates (w, l in um) as large in all as the top plate. MIM.g limits one device
+# to 5625 um2, so two plates lie over the ladder and one over the comparator.
+HOLD_PLATES = ((47.5, 69.3), (47.5, 69.3))
+HOLD_CORNER_UM = 29.6
 PORTS = ("VIN", "VCMT", "SMPT", "SMPB", *(f"BIT{k}" for k in range(BITS - 1, -1, -1)), "CLKC", "OUTP", "OUTN",
          "VDD", "VSS")
 PROBES = ("TOP", "HOLD", "VCM")
@@ -46,15 +49,19 @@ LADDER_SPACE = 4000  # ladder to buffer
 GP_TRACK_UP = 1300  # above the ladder's pins, Metal4
 GN_TRACK_UP = 2800  # Metal5
 VDD_STUB_UP = 600
-HOLD_CAP_GAP = 6000  # comparator top to the hold capacitor
-HOLD_CAP_X = 106000  # left MIM edge
-HOLD_VIA_X_GAP = 3600  # HOLD stack left of the MIM
+HOLD_CAP_GAP = 6000  # comparator top to the hold plate over it
+HOLD_CAP_X = 106000  # left Metal5 edge of the hold plate over the comparator
+HOLD_VIA_X_GAP = 2400  # HOLD stack centre left of the plate's Metal5
+PLATE_SPACE = 1000  # Metal5 of the hold plates to other Metal5, past Mn.f
+HOLD_STRAP_DOWN = 3000  # TopMetal1 strap of the plates, below their top MIM edge
+HOLD_STRAP_WIDTH = 2000
 TRUNK_VSS_X = -31000  # Metal4
 TRUNK_VDD_X = -34000  # Metal5
 TRUNK_WIDTH = 2000
 ARRAY_TIE_Y = 60000  # Metal4 from the VSS trunk to the array's shield
 ARRAY_SHIELD_X = -500
 WIDE = 1000  # TOP wiring
+METAL_SPACE = 300  # between wires of different nets, past M3.b and M4.b
 TRACK = 300
 PAD = 290
 LANDING = 1640  # Metal4 and Metal5 pads of the TOP and HOLD stacks
@@ -142,8 +149,8 @@ def sar_core(name="sar_core", tech=None):
 
     The array sits at the origin with its bank buses below it and its TOP strap leaving upward. The
     bank switches stand under the buses, and a channel of Metal2 tracks joins each switch to its bus
-    through a riser left of the array. The VCM buffer, the comparator and the hold capacitor stand
-    over the array, the ladder left of the buffer. VSS runs on Metal4 and VDD on Metal5, in trunks
+    through a riser left of the array. The VCM buffer, the comparator and one hold plate stand over
+    the array, the ladder left of the buffer under the two other hold plates. VSS runs on Metal4 and VDD on Metal5, in trunks
     left of everything and in rails under the top blocks.
     """
     tech = tech or sg13.technology()
@@ -240,7 +247,7 @@ def sar_core(name="sar_core", tech=None):
     core.horizontal(inputs["INN"][1], hold_x, inputs["INN"][0], "Metal3", net="HOLD")
 
     # HOLD CAPACITOR
-    capacitor = tech.pcell_template("cmim", {"w": f"{HOLD_UM:g}u", "l": f"{HOLD_UM:g}u"})
+    capacitor = tech.pcell_template("cmim", {"w": f"{HOLD_CORNER_UM:g}u", "l": f"{HOLD_CORNER_UM:g}u"})
     (kx0, ky0), (kx1, ky1) = np.asarray(capacitor.bbox(), dtype=int).tolist()
     cap_y = comparator_box[3] + HOLD_CAP_GAP
     instance = capacitor.generate(name="CH")
@@ -282,6 +289,8 @@ def sar_core(name="sar_core", tech=None):
         core.vertical(x, ladder_top - PAD // 2, track_up, "Metal2", width=200, net=net)
         core.stack(x, track_up, "Metal2", top_layer)
         target = _centre(buffer_pins[net])[0]
+        if abs(target - hold_via_x) < LANDING // 2 + TRACK // 2 + METAL_SPACE:
+            raise CoreError(f"the {net} drop at x = {target} nm runs into the HOLD stack at x = {hold_via_x} nm")
         pin_y = buffer_pins[net][3] - PAD // 2
         core.horizontal(track_up, x, target, top_layer, net=net)
         if top_layer == "Metal5":
@@ -292,9 +301,11 @@ def sar_core(name="sar_core", tech=None):
     # ladder ends: N0 to its ring, N12 down to the VDD rail
     n0 = ladder_pins[taps["VSS"]]
     n12_x = _centre(ladder_pins[taps["VDD"]])[0]
+    # N12 drops on Metal4, because the hold plates cover the ladder on Metal5
     core.vertical(n12_x, ladder_top - PAD // 2, vdd_stub_y, "Metal2", width=200, net="VDD")
-    core.stack(n12_x, vdd_stub_y, "Metal2", "Metal5")
-    core.vertical(n12_x, VDD_RAIL_Y, vdd_stub_y, "Metal5", net="VDD")
+    core.stack(n12_x, vdd_stub_y, "Metal2", "Metal4")
+    core.vertical(n12_x, VDD_RAIL_Y, vdd_stub_y, "Metal4", net="VDD")
+    core.via("via4", n12_x, VDD_RAIL_Y)
 
     # SUPPLY RAILS AND TRUNKS
     right = max(cap_box[2], comparator_box[2]) + 2000
@@ -337,6 +348,40 @@ def sar_core(name="sar_core", tech=None):
         core.vertical(x, VSS_RAIL_Y, ring_y, "Metal4", net="VSS")
     n0_x = _centre(n0)[0]
     core.via("via1", n0_x, (ladder_ring["outer"][3] + ladder_ring["inner"][3]) // 10 * 5 + ladder_dy)
+    ring_stacks = (ladder_dx + lbx0 + 2000, ladder_dx + lbx1 - 2000)
+
+    # HOLD PLATES OVER THE LADDER
+    # Metal5 plates abut, from the left edge of the cell to short of the buffer's supply drop, between
+    # the VDD rail and the GN track. Each plate ties to VSS on a ladder ring stack.
+    plate_x = TRUNK_VDD_X - TRUNK_WIDTH // 2
+    plate_bottom = VDD_RAIL_Y + RAIL_WIDTH // 2 + PLATE_SPACE
+    plate_right_limit = buffer_box[0] + 1000 - TRACK // 2 - PLATE_SPACE
+    plate_top_limit = gn_y - STACK_PAD // 2 - PLATE_SPACE
+    plate_boxes = []
+    for index, (width, length) in enumerate(HOLD_PLATES):
+        plate = tech.pcell_template("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"})
+        (px0, py0), (px1, py1) = np.asarray(plate.bbox(), dtype=int).tolist()
+        dx, dy = plate_x - px0, plate_bottom - py0
+        box = (px0 + dx, py0 + dy, px1 + dx, py1 + dy)
+        if box[2] > plate_right_limit or box[3] > plate_top_limit:
+            raise CoreError(f"hold plate {index + 1} ({width:g} um x {length:g} um) reaches past the buffer "
+                            f"({plate_right_limit} nm) or the GN track ({plate_top_limit} nm)")
+        instance = plate.generate(name=f"CH{index + 1}")
+        instance.xy = np.array([dx, dy])
+        core.design.append(instance)
+        ties = [x for x in ring_stacks if box[0] + PAD < x < box[2] - PAD]
+        if not ties:
+            raise CoreError(f"hold plate {index + 1} lies over no ladder ring stack to tie it to VSS")
+        core.via("via4", ties[0], ring_y)
+        plate_boxes.append(box)
+        plate_x = box[2]
+
+    # TopMetal1 strap over the plates to the HOLD stack, then down to its landing
+    if plate_boxes:
+        strap_y = min(box[3] for box in plate_boxes) - 600 - HOLD_STRAP_DOWN
+        core.rect(plate_boxes[0][0] + 2000, strap_y - HOLD_STRAP_WIDTH // 2, hold_via_x + LANDING // 2,
+                  strap_y + HOLD_STRAP_WIDTH // 2, "TopMetal1", "HOLD")
+        core.rect(hold_via_x - LANDING // 2, hold_via_y, hold_via_x + LANDING // 2, strap_y, "TopMetal1", "HOLD")
 
     # hold capacitor bottom plate to the VSS rail
     core.via("via4", cap_tie_x, cap_tie_y)
@@ -358,5 +403,6 @@ def sar_core(name="sar_core", tech=None):
 
     facts = {"array": array_facts, "exit_x": exit_x, "switch_offset": (switch_dx, switch_dy),
              "buffer_box": buffer_box, "comparator_box": comparator_box, "hold_box": cap_box,
+             "hold_plates": plate_boxes,
              "ladder_offset": (ladder_dx, ladder_dy), "bank_tracks": track_y}
     return core.design, facts

@@ -14,18 +14,18 @@ PMOS = "sg13_lv_pmos"
 # SCHEMATIC SIZES
 # name: (model, finger width um, l um, ng, gate, source, drain)
 DEVICES = {
-    "XNH": (NMOS, 0.15, 0.13, 1, "ST", "VCM", "HOLD"),
+    "XNH": (NMOS, 1.5, 0.13, 1, "ST", "VCM", "HOLD"),
     "XNT": (NMOS, 1.5, 0.13, 1, "ST", "VCM", "TOP"),
     "XN2": (NMOS, 2.0, 0.13, 1, "STN", "VSS", "ST"),
     "XN1": (NMOS, 1.0, 0.13, 1, "SMPT", "VSS", "STN"),
     "XMN1": (NMOS, 1.0, 1.0, 1, "GN", "M", "GN"),
-    "XMN2": (NMOS, 1.0, 1.0, 4, "GN", "VCM", "VDD"),
-    "XPH": (PMOS, 1.0, 0.5, 1, "STN", "VCM", "HOLD"),
+    "XMN2": (NMOS, 1.0, 1.0, 5, "GN", "VCM", "VDD"),
+    "XPH": (PMOS, 4.0, 0.5, 2, "STN", "VCM", "HOLD"),
     "XPT": (PMOS, 4.0, 0.5, 2, "STN", "VCM", "TOP"),
     "XP2": (PMOS, 4.0, 0.13, 1, "STN", "VDD", "ST"),
     "XP1": (PMOS, 2.0, 0.13, 1, "SMPT", "VDD", "STN"),
     "XMP1": (PMOS, 5.0, 1.0, 2, "GP", "M", "GP"),
-    "XMP2": (PMOS, 5.0, 1.0, 8, "GP", "VCM", "VSS"),
+    "XMP2": (PMOS, 5.0, 1.0, 10, "GP", "VCM", "VSS"),
 }
 # Each PMOS stands over the NMOS in the same column, so the drains they share meet on one Metal2 stub.
 COLUMNS = (("XNH", "XPH"), ("XNT", "XPT"), ("XN2", "XP2"), ("XN1", "XP1"), ("XMN1", "XMP1"), ("XMN2", "XMP2"))

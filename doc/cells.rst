@@ -95,7 +95,8 @@ laygo2 is a laygo2 ``Design`` of templates on placement and routing grids, writt
        ``vcm_buffer.spice``, ``rppd_ladder.spice`` and ``strongarm.spice`` by ``.include``
      - laygo2: the designs of ``cc_cap_array`` (with ``top_exit``), ``bit_switches``,
        ``vcm_buffer``, ``strongarm`` and ``rppd_ladder`` are copied in at fixed offsets, and the hold
-       capacitor is a ``cap_cmim`` PCell template instance. Vias are instances. The bank channel, the
+       capacitor is three ``cap_cmim`` PCell template instances, two over the ladder and one over the
+       comparator, joined on TopMetal1. Vias are instances. The bank channel, the
        TOP and HOLD routes, the bias taps, the supply rails and trunks are laygo2 rectangles, and the
        Via1 and Via2 cuts on the comparator's gate straps are drawn as rectangles on the cut layers.
        Nothing is placed on a laygo2 placement grid at this level

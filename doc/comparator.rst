@@ -161,6 +161,184 @@ These figures come from ``signoff sim signoff/sar_adc.toml decision`` at commit 
 comparator draws 0.25 uA at tt and 0.34 uA at ff_hot, above the 0.2 uA line of the plan's supply
 budget. The supply row itself (10 uA) is judged on ``sar_adc`` by the ``conversion`` bench.
 
+Threshold bench
+---------------
+
+When the clock rises, the tail node falls and kicks both inputs through the input pair's gate
+capacitance. In ``sar_core`` INP carries the DAC top plate and INN the hold capacitor, and the smaller
+of the two moves further. Because the tail node and the latch remember the previous decision and the
+idle time, an offset of this kind changes from trial to trial, which is DNL. The ``threshold`` bench
+(``piers/bench/threshold.py``) measures it on the extracted cells.
+
+The bench reads the extracted ``sar_core`` netlist. For TOP and HOLD it sums the MIM area and
+perimeter of every ``cap_cmim`` on the node, grouped by the node of the other plate (the bank nets
+or VSS), and the wiring capacitance to every other net. Couplings to the comparator's inner nodes are
+left out, because the extracted ``strongarm`` carries its own. It copies the top-plate and hold
+switches to VCM as they were extracted. Its deck then loads the extracted ``strongarm`` with one
+``cap_cmim`` a group, of the summed area and perimeter, so the kit's capacitor corners apply, and with
+the wiring as capacitors to ground, to the clock, the outputs or the other input. The switches
+sample VDD/2 and open at 300 ns, a residue is stepped onto the top plate's bank plates at 400 ns, and
+the comparator is clocked at 1.6 MHz (1 ns edges, half a period high). The decision at the fourth
+edge is measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - History
+   * - ``steady``
+     - the residue under test at all four edges
+   * - ``plus256``, ``minus256``, ``plus512``, ``minus512``
+     - the third edge sees the residue plus or minus 256 or 512 LSB, stepped in and out a quarter
+       period before the third and the fourth edge, in the reset phase
+   * - ``dc_start``
+     - one edge only, after the comparator has sat in reset since the operating point
+
+An ngspice control loop bisects the residue over +-32 LSB in 12 steps (1/64 LSB) and prints, for
+each step, the residue, TOP minus HOLD 1 ns before the measured edge and both outputs 300 ns after
+it. The bench checks that every step lies at the middle of the bracket left by the steps before it
+and that every output pair has decided, and takes the threshold as TOP minus HOLD halfway between
+the last step read low and the last step read high. So the figure does not depend on the
+attenuation or on the charge that the switches leave. ``threshold_lsb`` is the steady case and
+``threshold_spread_lsb`` the largest minus the smallest of the six cases, with the project's row
+``threshold_spread`` at 0.2 LSB.
+
+The deck runs at ``reltol=1e-5``. At the default 1e-3 the threshold of the same case moved by up to
+2 LSB when only the breakpoints of the trial source changed. At ``reltol=1e-5`` and ``1e-6`` it agreed
+within 0.001 LSB (runs by hand of the bench's steady deck at tt).
+
+Before the change, the core of commit 3a6e9ba, with its 1.18 pF hold capacitor and small hold switch,
+read as follows (``signoff sim`` of this bench in a worktree of that commit, with the bench file and a
+configuration of the two cells copied in):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Steady (LSB)
+     - +256
+     - -256
+     - +512
+     - -512
+     - DC start
+     - Spread (LSB)
+   * - tt
+     - -8.38
+     - -9.88
+     - -8.99
+     - -11.62
+     - -9.94
+     - -9.43
+     - 3.24
+   * - ss_cold
+     - -7.73
+     - -9.12
+     - -8.26
+     - -10.73
+     - -9.11
+     - -9.95
+     - 3.00
+   * - ss_hot
+     - -7.93
+     - -9.14
+     - -8.36
+     - -10.64
+     - -9.11
+     - -8.72
+     - 2.71
+   * - ff_cold
+     - -8.73
+     - -10.59
+     - -9.65
+     - -12.61
+     - -10.80
+     - -10.11
+     - 3.88
+   * - ff_hot
+     - -8.61
+     - -9.96
+     - -9.17
+     - -11.78
+     - -10.20
+     - -8.73
+     - 3.17
+
+The hold capacitor now equals the top plate (``doc/sar_core.rst``). ``signoff run
+signoff/sar_adc.toml`` at commit 9b9516a, on the extracted cells, reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Steady (LSB)
+     - +256
+     - -256
+     - +512
+     - -512
+     - DC start
+     - Spread (LSB)
+   * - tt
+     - -0.106
+     - -0.130
+     - -0.014
+     - -0.128
+     - -0.028
+     - -0.114
+     - 0.116
+   * - ss_cold
+     - -0.089
+     - -0.098
+     - -0.017
+     - -0.094
+     - -0.017
+     - -0.095
+     - 0.081
+   * - ss_hot
+     - -0.024
+     - -0.134
+     - -0.016
+     - -0.128
+     - -0.012
+     - -0.017
+     - 0.122
+   * - ff_cold
+     - -0.093
+     - -0.112
+     - -0.037
+     - -0.111
+     - -0.052
+     - -0.103
+     - 0.075
+   * - ff_hot
+     - -0.111
+     - -0.115
+     - -0.047
+     - -0.136
+     - -0.043
+     - -0.105
+     - 0.092
+
+The bench read 11.33 pF on TOP and 11.26 pF on HOLD in the same run, a ratio of 0.994.
+
+What is left follows the sign of the previous decision, not its size: after a trial read high the
+threshold sits about 0.1 LSB lower than after one read low, and the steady and DC-start cases fall on
+one side or the other. In the extracted ``strongarm`` OUTP couples 1.97 fF to LN and OUTN 1.97 fF to
+LP (``Cw43`` and ``Cw34``), where the NOR latch's output columns run beside the regeneration nodes.
+With those two capacitors and the two smaller ones between the same nets (``Cw33``, ``Cw44``) taken
+out of a copy of the extracted netlist, the ``plus256`` and ``minus256`` decks at tt read -0.081 and
+-0.079 LSB, a spread of 0.002 LSB (runs by hand). A latch layout that keeps the output columns away
+from LN and LP would remove the rest. It is not drawn yet.
+
+The kick itself was checked by hand on the core of commit 3a6e9ba at tt. The bench's steady deck,
+run by hand near its threshold with the tail probed, shows the tail falling from 0.566 V to 0 within
+5 ns of the edge and P and Q following it to 0, so the input devices go from off to triode. HOLD then
+drops by 47.8 mV and TOP by 5.64 mV. The input device's gate capacitance at 0.6 V is 132 fF (the AC
+run of ``doc/sar_core.rst``), so by hand the kick is 0.566 V x 132 fF / 1.202 pF = 62 mV on HOLD and
+0.566 V x 132 fF / 11.33 pF = 6.6 mV on TOP. Measured over hand is 0.77 and 0.85. A transient of
+eight 4 um / 0.5 um devices alone, with tail and drain stepped as in the deck, gave 73 fC of gate
+charge (129 fF over the tail step). With the matched hold capacitor the same hand figure leaves
+0.04 mV (0.03 LSB) between the two kicks.
+
 S-curve check
 -------------
 

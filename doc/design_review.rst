@@ -7,7 +7,7 @@ and the test or run that covers it. The blocks built so far are the capacitor ar
 pair with its ``offset`` bench and the rppd ladder with its ``ladder`` bench, all signed off by
 ``signoff run signoff/primitives.toml``. In ``signoff run signoff/sar_adc.toml`` stand the
 comparator ``strongarm`` with its ``noise`` and ``decision`` benches, and the ADC core ``sar_core``
-with its ``linearity``, ``vcm_settling`` and ``droop`` benches, and the SAR logic ``sar_logic`` with
+with its ``linearity``, ``vcm_settling``, ``droop`` and ``threshold`` benches, and the SAR logic ``sar_logic`` with
 its ``logic``, ``logic_corners`` and ``logic_restart`` benches.
 Where a test is not built yet, the table names the bench or pending row that will carry it. A fault
 that does not fail on its copy is also recorded here as a listed miss.
@@ -362,3 +362,85 @@ Found while building
        in ``doc/sar_logic.rst``.
        The plan's supply sum should carry the logic at ff_hot near 2 uA.
      - ``sar_adc:spec:supply_current_logic`` in ``signoff/pending``
+   * - 20
+     - The comparator's threshold followed the previous decision. On the extracted core of commit
+       3a6e9ba, with a 1.18 pF hold capacitor against 11.33 pF of top plate, the ``threshold`` bench
+       read -7.7 to -8.7 LSB in steady clocking and a spread of 2.71 to 3.88 LSB over the histories
+       (``doc/comparator.rst``).
+     - The hold capacitor equals the top plate (11.26 pF against 11.33 pF, three ``cap_cmim``), and
+       the hold switch equals the top-plate switch (``doc/sar_core.rst``).
+     - ``threshold_spread`` row (0.2 LSB), 0.075 to 0.122 LSB at commit 9b9516a, guarded by the
+       fault ``hold_cap_shrunk``
+   * - 21
+     - With the hold capacitor at 11.26 pF the VCM buffer settles about twice the capacitance. The
+       top plate missed its 20 mV row at ss_cold after a full-scale step: 22.8 mV on the extracted
+       core with the 1:4 followers (``signoff run signoff/sar_adc.toml`` on the working tree of this
+       change before the buffer was mended), against 10.8 mV with the small hold capacitor. A first
+       mend, 1:2 followers always on and a 1:6 boost pair switched on ST and STN during sampling, met
+       the row with less average current, but a design review with schematic runs found that its
+       turn-off kicked GP by 47 mV through the boost's gate charge and moved VCMT by 5 to 8 mV at the
+       bottom-plate sampling edge, where the front end converts VCMT.
+     - Followers at 1:5, always on, with no boost: 17.6 mV at ss_cold on the extracted core
+       (``signoff sim``), for a quarter more follower current (``doc/vcm_buffer.rst``).
+     - ``top_plate_error`` row at every corner, 17.6 mV at ss_cold at commit 9b9516a
+   * - 22
+     - About 0.1 LSB of the threshold still follows the sign of the previous decision. In the
+       extracted ``strongarm`` OUTP couples 1.97 fF to LN and OUTN 1.97 fF to LP. Taking those
+       capacitors out of a copy of the netlist brought the spread of the ``plus256`` and
+       ``minus256`` cases at tt from 0.116 LSB to 0.002 LSB (runs by hand, ``doc/comparator.rst``).
+     - None yet. A latch layout that keeps the output columns away from LN and LP would remove it.
+       The spread is inside its 0.2 LSB row at every corner.
+     - ``threshold_spread`` at every corner
+
+Review of the top level
+-----------------------
+
+Before the top level was filed, one reviewer who had no part in the plan got the specification, the
+plan, the draft of the top-level issue and the figures of the built core, and worked cases through
+them with small ngspice runs of the comparator schematic and of the core. The numbers below follow
+that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 38 36 22
+
+   * - No.
+     - Case
+     - Rule and test
+     - Where it stands
+   * - 16
+     - The clock edge kicks the 1.18 pF hold capacitor about ten times further than the top plate,
+       which puts the comparator's threshold near -7 LSB. Readings that assume no offset then fail:
+       the centre of code 511 converts to 504 and a carry read from DAC voltages gives 6 LSB.
+     - Every reading of the conversion benches is independent of the offset: one threshold must
+       separate every clearing decision from every keeping one within 0.25 LSB, and weights and the
+       carry come from the per-trial top-plate steps.
+     - The offset itself is now -0.01 to -0.14 LSB (``threshold`` bench, finding 20 above). The
+       offset-free readings belong to the ``conversion`` and ``lone_conversion`` benches of issue 16,
+       not built yet (``unbuilt:bench/carry_codes``, ``unbuilt:bench/lone_conversion``)
+   * - 17
+     - The threshold moves with the previous decision and with idle time, by 0.63 LSB after a
+       +256 LSB residue at tt on the schematic and about 2 LSB for the first decision after idle at
+       ss_cold. That is DNL at codes 255 and 511 with no mismatch, and the ``linearity`` bench, with
+       its ideal comparator, cannot see it.
+     - A hold capacitor equal to the top plate within 10 %, and a ``threshold`` bench with a row of
+       0.2 LSB on the spread at every corner.
+     - built: finding 20 above, ``threshold_spread`` row and the fault ``hold_cap_shrunk``
+   * - 18
+     - With weights read per logic bit from the same run, a swap of two bit controls is built into
+       the model and the codes agree, so the swapped-bits fault cannot fail a code check.
+     - The lone conversion compares each trial's top-plate step with the banks that the logic is
+       meant to switch within 0.25 LSB, and the fault aims at that row.
+     - carried by issue 16 (``unbuilt:bench/lone_conversion``)
+   * - 19
+     - VCM sits 19 to 31 mV off VDD/2 at the sf and fs corners, against the 20 mV row, and the five
+       corners of the limits file never show it.
+     - A configuration of the skewed corners runs ``vcm_settling`` and ``droop`` in CI, and the
+       follower's balance is mended.
+     - carried by issue 15, not built yet
+   * - 20
+     - Six transistor-level conversions at five corners, run again under a fault, do not fit the CI
+       budget, and a budget stated for eight cores does not protect a two-core machine.
+     - ``make check`` spends at most 100 core-minutes, the conversion bench is timed at one corner
+       before its rows are added, and a timed run limited to two cores is recorded.
+     - carried by issue 16 (``doc/flow_times.rst``)

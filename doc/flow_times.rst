@@ -123,3 +123,12 @@ core-minutes.
 45 s system time, 89.3 core-minutes for the whole of ``.ci/run`` (environment, layouts, tests and
 both sign-offs), under the 100 core-minutes of ``make check``. ``SIGNOFF PASS`` for the primitives
 and ``SIGNOFF OPEN`` for the ADC, whose rows took 794 s and whose five faults 672 s.
+
+Threshold bench
+---------------
+
+The ``threshold`` bench runs six bisections of twelve short transients at each corner, one after the
+other in one process. In ``signoff run signoff/sar_adc.toml`` at commit 9b9516a a corner took 42 s to
+47 s (from the times of the bench's first deck and its last output file), while the other benches of
+that sign-off shared the eight cores. The five corners and the five of the fault ``hold_cap_shrunk``
+add about 7.5 core-minutes to ``make check``.

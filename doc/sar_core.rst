@@ -13,7 +13,8 @@ During sampling every bottom plate sits on VIN while the top plate and the hold 
 SMPT falls first and isolates the top plate and the hold capacitor at the same edge. SMPB falls half
 a clock cycle later, with BIT9 high, so the bottom plates move to the MSB trial and the top plate
 settles at VCM + k (V_DAC - VIN). The comparator sees the top plate on INP and the hold capacitor on
-INN, so a VCM disturbance left at the sampling edge is common to both inputs.
+INN, so a VCM disturbance left at the sampling edge is common to both inputs. The hold capacitor and
+its switch equal the top plate and its switch, so the clock edge kicks both inputs alike.
 
 .. list-table::
    :header-rows: 1
@@ -34,15 +35,17 @@ INN, so a VCM disturbance left at the sampling edge is common to both inputs.
        ratio alone
    * - buffer
      - class-AB source follower: diodes MN1 and MP1 across GN and GP set the current of the followers
-       MN2 and MP2 (1:4). The PMOS bodies sit on their sources, which brings VSG near VGS of the
-       NMOS. After a full-scale step the top plate lands within 10.8 mV of VDD/2 at every corner
-       (``top_plate_error`` below)
+       MN2 and MP2 (1:5, ``doc/vcm_buffer.rst``). The PMOS bodies sit on their sources, which brings
+       VSG near VGS of the NMOS. After a full-scale step the top plate lands within 17.6 mV of VDD/2
+       at every corner (``top_plate_error`` below)
    * - top-plate and hold switches
-     - ``vcm_buffer``: NMOS 1.5 um / 0.13 um and PMOS 8 um / 0.5 um for the top plate, scaled with
-       the capacitance for the hold capacitor
+     - ``vcm_buffer``: NMOS 1.5 um / 0.13 um and PMOS 8 um / 0.5 um, the same for the top plate and
+       for the hold capacitor
    * - hold capacitor
-     - ``cap_cmim`` 28 um x 28 um, 1180 fF by hand (1.5 fF/um2 and 0.04 fF/um), and 1062 fF at the
-       ``cap_bcs`` corner, which scales both densities by 0.9
+     - three ``cap_cmim``: two of 47.5 um x 69.3 um over the ladder and one of 29.6 um square over
+       the comparator, 11 213 fF by hand (1.5 fF/um2 and 0.04 fF/um) and about 10.1 pF at the
+       ``cap_bcs`` corner. MIM.g allows 5625 um2 a device. The ``threshold`` bench reads 11.26 pF on
+       HOLD and 11.33 pF on TOP from the extracted cell, wiring and MIM together
    * - comparator
      - ``strongarm`` (``doc/comparator.rst``)
 
@@ -59,6 +62,29 @@ corner (1.18 nA/um against 0.12 nA/um at 0.63 V), while the 0.5 um device conduc
 which keeps the settling at ss_cold and cuts the drift to the ``droop`` figure below. The residue
 halves every cycle, so the error of a conversion is a fraction of that figure.
 
+Hold capacitor
+--------------
+
+The first core (commit 3a6e9ba) had a 1.18 pF hold capacitor. When the comparator's clock rises,
+its tail falls by about 0.57 V and the input pair draws some 70 fC from each input, which moved HOLD
+about ten times further than the 11.3 pF top plate. The ``threshold`` bench read a threshold of
+-7.7 to -8.7 LSB in steady clocking on the extracted core, and a spread of 2.7 to 3.9 LSB over the
+previous decision and idle time, which is DNL that the ``linearity`` bench cannot see
+(``doc/comparator.rst``). The hold capacitor now equals the top plate:
+
+- three ``cap_cmim`` plates of 11 213 fF by hand, which the bench reads as 11.26 pF on HOLD against
+  11.33 pF on TOP once wiring is added, a ratio of 0.994;
+- the hold switch equals the top-plate switch, so both nodes see the same junction capacitance and
+  take the same charge when ST falls;
+- the plates lie over the ladder and the comparator, so the cell did not grow.
+
+The spread is now 0.08 to 0.12 LSB at the five corners, against the 0.2 LSB row. What is left follows
+the sign of the previous decision and comes from the comparator's own layout (``doc/comparator.rst``).
+
+The larger hold capacitor doubles what the VCM buffer settles during sampling, so its followers went
+from 1:4 to 1:5 (``doc/vcm_buffer.rst``). The ``linearity`` bench adds the kT/C of the least hold
+capacitance, 10 pF at ``cap_bcs``, where it took 1 pF before.
+
 Benches
 -------
 
@@ -74,14 +100,18 @@ Benches
        weight is its top-plate step over VDD, averaged over the fall and the rise, which cancels a
        linear drift. The attenuation k is the sum of the weights. ``piers.model.sar``
        (``doc/sar_model.rst``) gives DNL and INL without noise, and ENOB with the comparator noise at
-       the 0.3 LSB limit, the kT/C of a 1 pF hold capacitor and of the DAC, referred to the input
-       through k
+       the 0.3 LSB limit, the kT/C of a 10 pF hold capacitor (the least at ``cap_bcs``) and of the
+       DAC, referred to the input through k
    * - ``vcm_settling``
      - full-scale input steps (0 to VDD and VDD to 0) with the 2.5 us sampling window. Prints the top
        plate against VDD/2 and against the hold capacitor at the sampling edge
    * - ``droop``
      - the MSB trial held for one conversion (6.25 us) with VIN at 2 % and 98 % of VDD, where the top
        plate is furthest from VCM. Prints the drift in LSB
+   * - ``threshold``
+     - ``piers/bench/threshold.py``: the extracted ``strongarm`` loaded with the capacitances and
+       switches of TOP and HOLD read from the extracted core, the threshold bisected after six
+       histories (``doc/comparator.rst``)
 
 ``vcm_settling`` and ``droop`` tighten ngspice to ``reltol=1e-5``. At the default of 1e-3,
 ``signoff sim signoff/sar_adc.toml droop --schematic`` left the driver outputs and the bottom plates
@@ -95,66 +125,77 @@ bench's deck by hand).
 Results
 -------
 
-``signoff run signoff/sar_adc.toml`` at commit fc34d38, on the extracted netlist. The
-specification rows take 40 mismatch samples at tt, the project's rows the five corners without
-mismatch.
+``signoff run signoff/sar_adc.toml`` on the extracted netlist, at commit fc34d38 (1.18 pF hold
+capacitor, 1:4 followers) and at commit 9b9516a (hold capacitor equal to the top plate, 1:5
+followers). The specification rows take 40 mismatch samples at tt, the project's rows the five
+corners without mismatch.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 16 24 30
+   :widths: 22 14 32 32
 
    * - Row
      - Limit
-     - Worst
-     - Where
+     - Worst at fc34d38
+     - Worst at 9b9516a
    * - ``dnl`` (40 samples)
      - 0.5 LSB
-     - 0.281 LSB
-     - tt, sample 5
+     - 0.281 LSB, tt sample 5
+     - 0.313 LSB, tt sample 20
    * - ``inl`` (40 samples)
      - 1 LSB
-     - 0.156 LSB
-     - tt, sample 5
+     - 0.156 LSB, tt sample 5
+     - 0.172 LSB, tt sample 20
    * - ``enob`` (40 samples)
      - 9.0 bit
-     - 9.342 bit
-     - tt, sample 26
+     - 9.342 bit, tt sample 26
+     - 9.356 bit, tt sample 39
    * - ``dnl_corners``
      - 0.5 LSB
-     - 0.203 LSB
-     - ff_hot
+     - 0.203 LSB, ff_hot
+     - 0.203 LSB, ff_hot
    * - ``inl_corners``
      - 1 LSB
-     - 0.109 LSB
-     - ff_hot
+     - 0.109 LSB, ff_hot
+     - 0.103 LSB, ff_hot
    * - ``enob_corners``
      - 9.0 bit
-     - 9.379 bit
-     - ff_hot
+     - 9.379 bit, ff_hot
+     - 9.390 bit, ff_hot
    * - ``attenuation``
      - 0.9 or more
-     - 0.984
-     - ff_hot
+     - 0.984, ff_hot
+     - 0.984, ff_hot
    * - ``attenuation_mc``
      - 0.9 or more
-     - 0.986
-     - tt, sample 26
+     - 0.986, tt sample 26
+     - 0.986, tt sample 10
    * - ``weight_error``
      - 0.1 units
-     - 0.030 units
-     - tt
+     - 0.030 units, tt
+     - 0.031 units, tt
    * - ``top_plate_error``
      - 20 mV
-     - 10.8 mV
-     - ss_cold
+     - 10.8 mV, ss_cold
+     - 17.6 mV, ss_cold
    * - ``top_hold_error``
      - 0.25 mV
-     - 0.221 mV
-     - ss_cold
+     - 0.221 mV, ss_cold
+     - 0.0036 mV, ss_cold
    * - ``droop``
      - 1 LSB
-     - 0.576 LSB
-     - ff_hot
+     - 0.576 LSB, ff_hot
+     - 0.575 LSB, ff_hot
+   * - ``threshold_spread``
+     - 0.2 LSB
+     - no bench yet (3.88 LSB at ff_cold on the core of commit 3a6e9ba, ``doc/comparator.rst``)
+     - 0.122 LSB, ss_hot
+
+The hold capacitor and its switch now match the top plate's, so TOP and HOLD leave VCM together and
+``top_hold_error`` fell from 0.221 mV to 3.6 uV. ``vcm_settling`` prints that figure with
+``as_printed`` in ``signoff/sar_adc.toml``, because signoff would otherwise take so small a value in
+mV for one printed without its prefix. ``top_plate_error`` rose to 17.6 mV at ss_cold, because the
+followers settle twice the capacitance (``doc/vcm_buffer.rst``).
 
 The weights at tt read 511.97, 256.02, 128.01, 64.004, 31.996, 16.001, 8.001, 4.001, 1.9998 and
 0.9998 units for B9 to B0, and 0.9975 units for BT, against the unit counts. This is the comparison by
@@ -192,8 +233,13 @@ Faults
    * - ``dac_top_plate_shorted``
      - a TopVia1 from the TOP sheet onto the bottom plate of a B9 unit
      - ``lvs``
+   * - ``hold_cap_shrunk``
+     - the hold capacitor back at one 28 um x 28 um plate (1.18 pF), layout and schematic
+     - ``spec:threshold_spread``
 
 All three, and the comparator's ``comparator_pair_shrunk``, are caught in the run at commit fc34d38.
+``hold_cap_shrunk`` is caught in the run at commit 9b9516a, where ``threshold_spread`` reads 2.74 to
+3.86 LSB over the five corners.
 With the MSB unit removed, ``dnl`` reads 0.78 LSB to 1 LSB over the 40 samples.
 
 Layout
@@ -203,7 +249,10 @@ The array sits at the origin. Its bank buses run under it and are extended to th
 bank has a Metal3 riser down to its own Metal2 track in a channel under the buses. The switch cell's
 Metal3 pins rise to those tracks, so no net crosses another on one layer. Over the array, the TOP
 strap drops through a via stack to Metal3 and feeds the buffer's top-plate switch and the comparator's
-INP. The hold capacitor stands over the comparator, the ladder beside the buffer. VSS runs on Metal4
+INP. The ladder stands left of the buffer, under two plates of the hold capacitor, and the third
+plate stands over the comparator. A TopMetal1 strap over the plates joins them to the HOLD via stack
+beside the third. The plates take Metal5 over the ladder, so its N12 end drops to the VDD rail on
+Metal4, and each plate ties to VSS through a Via4 on a stack of the ladder's ring. VSS runs on Metal4
 and VDD on Metal5, in two trunks left of the cell and in rails under the top blocks, and the VSS trunk
 also ties the array's Metal4 shield.
 
@@ -212,5 +261,6 @@ input vias are a Via1 cut and a Via2 cut on a 0.2 um Metal2 bar rather than via 
 would overhang the strap.
 
 The cell is 46 475 um2 (bounding box, ``sar_core.area_um2`` of ``signoff run signoff/sar_adc.toml``
-at commit fc34d38), which leaves the rest of the 0.1 mm2
-area row for the SAR logic and the top level.
+at commit 9b9516a). The matched hold capacitor took no area, because its plates lie over the
+ladder and the comparator. The space left of the array, between the VSS trunk and the bank risers,
+is still empty, and the rest of the 0.1 mm2 area row is left for the SAR logic and the top level.

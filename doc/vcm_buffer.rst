@@ -3,7 +3,7 @@ VCM buffer
 
 ``vcm_buffer`` holds VCM for the DAC top plate and the hold capacitor. A class-AB source follower
 (MN2 and MP2) drives VCM, and the diodes MN1 and MP1 between GN and GP set its quiescent current
-at 1:4. Two inverters buffer SMPT into STN and ST, which drive the transmission gates from TOP and
+at 1:5. Two inverters buffer SMPT into STN and ST, which drive the transmission gates from TOP and
 HOLD to VCM. The schematic is ``netlists/vcm_buffer.spice`` and the generator is
 ``piers/adc/vcm_buffer.py``.
 
@@ -24,30 +24,51 @@ HOLD to VCM. The schematic is ``netlists/vcm_buffer.spice`` and the generator is
      - 2
    * - XNH (HOLD)
      - ``sg13_lv_nmos``
-     - 0.15 / 0.13
+     - 1.5 / 0.13
      - 1
    * - XPH (HOLD)
      - ``sg13_lv_pmos``
-     - 1 / 0.5
-     - 1
+     - 8 / 0.5
+     - 2
 
 The PMOS switches are 0.5 um long because a 0.13 um PMOS leaks about ten times more at ff and 85 degC
 (single-device operating points run by hand, ``doc/sar_core.rst``), which would drain the floating
-top plate during a conversion. The hold switches are scaled with the
-hold capacitance, so HOLD follows a VCM disturbance as the top plate does.
+top plate during a conversion. The hold capacitor is as large as the top plate
+(``doc/sar_core.rst``), so the hold switches are the same as the top-plate switches. HOLD then
+follows a VCM disturbance as the top plate does, and both take the same charge when the switches
+open.
 
 The body of MP1 is M and the body of MP2 is VCM, so each of them sits in an NWell of its own with an
 ntap ring on that net. XPT, XPH and the inverter PMOS share the VDD ring.
 
+Follower current
+----------------
+
+Bottom-plate sampling pushes up to 13 pC into VCM at the start of each window, and over the 2.5 us
+window the followers must bring the top plate back within the 20 mV of the ``top_plate_error`` row.
+Their current is lowest at ss_cold, and in weak inversion their gm goes with it. With the hold
+capacitor grown to the top plate's size they settle about 22.6 pF instead of 12.5 pF, and the 1:4
+followers of the first drawing left 22.8 mV at ss_cold on the extracted core. On the schematic at
+ss_cold, 1:5 gave 16.8 mV, 1:6 13.0 mV and 1:8 7.8 mV (``signoff sim signoff/sar_adc.toml
+vcm_settling --schematic --corner ss_cold`` in copies of the working tree). We took 1:5, which reads
+17.6 mV on the extracted core and adds a quarter to the follower current, about 0.7 uA at ff_hot if
+the 2.9 uA that the review of the top level measured there scales with the ratio.
+
+A boost pair that conducted only while SMPT was high, at 1:2 always on and 1:6 during sampling,
+met the row with less average current. A design review with schematic runs found that when the
+boost turned off, the gate charge of its devices kicked GP by 47 mV and, through the ladder, moved
+VCMT by 5 to 8 mV at the bottom-plate sampling edge, where the front end converts VCMT
+(``doc/design_review.rst``, finding 21). The boost was dropped.
+
 Floorplan
 ---------
 
-The cell is 36.025 um x 18.25 um (``python -m piers.build build/gds vcm_buffer`` at commit 98f4877).
+The cell is 39.665 um x 18.25 um (``python -m piers.build build/gds vcm_buffer`` at commit 9b9516a).
 From the bottom up it holds the VSS strap, the NMOS row, a routing
 channel, the PMOS row and the VDD strap.
 
 - The NMOS row is placed upside down in one ptap ring, so its gates face the channel. The ring spans
-  the width of the PMOS row, and the four drains of MP2 drop onto its top side on Metal2.
+  the width of the PMOS row, and the five drains of MP2 drop onto its top side on Metal2.
 - The PMOS row holds three ntap rings from left to right: VDD (XPH, XPT, XP2, XP1), M (MP1) and VCM
   (MP2). Their NWells stand 2 um apart, above the 1.8 um of NW.b1.
 - Each PMOS stands over the NMOS of the same column (XPH over XNH, XPT over XNT, XP2 over XN2, XP1
@@ -74,7 +95,7 @@ over the VDD strap.
 Ports
 -----
 
-Coordinates are in the cell's own um. The bounding box runs from (-1.65, -3.31) to (34.375, 14.94).
+Coordinates are in the cell's own um. The bounding box runs from (-1.65, -3.31) to (38.015, 14.94).
 
 .. list-table::
    :header-rows: 1
@@ -85,7 +106,7 @@ Coordinates are in the cell's own um. The bounding box runs from (-1.65, -3.31) 
      - Edge
    * - TOP
      - Metal3
-     - (3.28, -3.31) to (4.28, 2.53)
+     - (3.59, -3.31) to (4.59, 2.53)
      - bottom
    * - HOLD
      - Metal3
@@ -93,27 +114,27 @@ Coordinates are in the cell's own um. The bounding box runs from (-1.65, -3.31) 
      - bottom
    * - SMPT
      - Metal3
-     - (9.76, 13.6) to (10.26, 14.94)
+     - (10.64, 13.6) to (11.14, 14.94)
      - top
    * - GP
      - Metal3
-     - (17.605, 13.6) to (18.105, 14.94)
+     - (18.485, 13.6) to (18.985, 14.94)
      - top
    * - GN
      - Metal3
-     - (33.375, 13.6) to (33.875, 14.94)
+     - (37.015, 13.6) to (37.515, 14.94)
      - top
    * - VCM
      - Metal3
-     - (33.375, 2.78) to (34.375, 3.28)
+     - (37.015, 2.78) to (38.015, 3.28)
      - right
    * - VSS
-     - Metal1 (ptap ring), Metal2 strap (-1.65, -3.31) to (34.375, -2.51)
-     - (-0.94, -2.81) to (32.77, -2.51)
+     - Metal1 (ptap ring), Metal2 strap (-1.65, -3.31) to (38.015, -2.51)
+     - (-0.94, -2.81) to (36.41, -2.51)
      - strap on left and right
    * - VDD
-     - Metal1 (VDD ring), Metal2 strap (-1.65, 14.14) to (34.375, 14.94)
-     - (-0.91, 7.36) to (8.77, 7.66)
+     - Metal1 (VDD ring), Metal2 strap (-1.65, 14.14) to (38.015, 14.94)
+     - (-0.91, 7.36) to (9.65, 7.66)
      - strap on left and right
 
 Sign-off
@@ -130,36 +151,55 @@ Sign-off
      - no violation
      - 12 devices and 8 ports match
      - 61.49 fF of wiring
+   * - ``signoff run signoff/sar_adc.toml``, commit 9b9516a
+     - no violation
+     - 12 devices and 8 ports match
+     - 69.67 fF of wiring
 
-The same run found ``sar_core``, which contains the buffer, clean in DRC and LVS (189 devices and 19
-ports match). It judged DRC, LVS and extraction only.
+In the run at commit 9b9516a ``sar_core``, which contains the buffer, is clean in DRC and LVS
+(191 devices and 19 ports match, two more than at 98f4877 for the two added hold plates).
 
 The ``vcm_settling`` bench drives the extracted ``sar_core`` and measures the top plate and HOLD at
-the sampling edge after a full-scale step of either sign. We ran it with
-``signoff sim signoff/sar_adc.toml vcm_settling -j 3`` at commit 98f4877. The table gives the larger
-magnitude of the two steps. The ``top_plate_error`` row allows 20 mV.
+the sampling edge after a full-scale step of either sign. The table gives the larger magnitude of the
+two steps, from ``signoff sim signoff/sar_adc.toml vcm_settling -j 3`` at commit 98f4877 (1.18 pF
+hold capacitor with a small switch, 1:4 followers) and from ``signoff run signoff/sar_adc.toml`` at
+commit 9b9516a (hold capacitor and switch equal to the top plate's, 1:5 followers). The
+``top_plate_error`` row allows 20 mV and ``top_hold_error`` 0.25 mV.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - TOP from VDD/2 (mV)
-     - TOP minus HOLD (mV)
+     - TOP from VDD/2 (mV), 98f4877
+     - TOP minus HOLD (mV), 98f4877
+     - TOP from VDD/2 (mV), 9b9516a
+     - TOP minus HOLD (mV), 9b9516a
    * - tt
      - 0.045
      - 0.001
+     - 0.056
+     - 0.0005
    * - ss_cold
      - 10.8
      - 0.22
+     - 17.6
+     - 0.0036
    * - ss_hot
      - 2.25
      - 0.007
+     - 3.51
+     - 0.0014
    * - ff_cold
      - 2.20
      - 0.000
+     - 2.20
+     - 0.0001
    * - ff_hot
      - 9.18
      - 0.000
+     - 9.18
+     - 0.0001
 
-The leakage of the floating top plate during a conversion and the charge that the switches inject
-into TOP and HOLD have not been simulated on the layout.
+At ff_hot and ff_cold the figure is the static offset of the follower's balance, the same for both
+steps and both drawings. The leakage of the floating top plate during a conversion is held by the
+``droop`` row of ``doc/sar_core.rst``.

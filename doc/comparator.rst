@@ -178,7 +178,7 @@ switches to VCM as they were extracted. Its deck then loads the extracted ``stro
 ``cap_cmim`` a group, of the summed area and perimeter, so the kit's capacitor corners apply, and with
 the wiring as capacitors to ground, to the clock, the outputs or the other input. The switches
 sample VDD/2 and open at 300 ns, a residue is stepped onto the top plate's bank plates at 400 ns, and
-the comparator is clocked at 1.6 MHz (1 ns edges, half a period high). The decision at the fourth
+the comparator is clocked at 1.6 MHz (1 ns edges, half a period high). The decision at the third
 edge is measured:
 
 .. list-table::
@@ -187,14 +187,14 @@ edge is measured:
    * - Case
      - History
    * - ``steady``
-     - the residue under test at all four edges
+     - the residue under test at all three edges
    * - ``plus256``, ``minus256``, ``plus512``, ``minus512``
-     - the third edge sees the residue plus or minus 256 or 512 LSB, stepped in and out a quarter
-       period before the third and the fourth edge, in the reset phase
+     - the second edge sees the residue plus or minus 256 or 512 LSB, stepped in and out a quarter
+       period before the second and the third edge, in the reset phase
    * - ``dc_start``
      - one edge only, after the comparator has sat in reset since the operating point
 
-An ngspice control loop bisects the residue over +-32 LSB in 12 steps (1/64 LSB) and prints, for
+An ngspice control loop bisects the residue over +-16 LSB in 11 steps (1/64 LSB) and prints, for
 each step, the residue, TOP minus HOLD 1 ns before the measured edge and both outputs 300 ns after
 it. The bench checks that every step lies at the middle of the bracket left by the steps before it
 and that every output pair has decided, and takes the threshold as TOP minus HOLD halfway between

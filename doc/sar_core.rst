@@ -120,7 +120,11 @@ same deck with the tighter option, run by hand, read 0.007 LSB.
 The ``linearity`` bench keeps the default, because its readings are differences taken 200 ns apart.
 On the extracted netlist of commit ec9292b its weights agreed within 0.012 units between a 1 ns and a
 10 ns step at tt, and within 0.001 units between ``reltol`` of 1e-4 and 1e-5 at ff_hot (runs of the
-bench's deck by hand).
+bench's deck by hand). The step is now 40 ns, which takes a quarter off each run and so off the 40
+samples of the bench and of its fault. On the extracted core of commit 9b9516a the bench's decks at
+10 ns and at 40 ns, run by hand, gave weights within 0.003 units at tt and 0.004 units at ff_hot
+(B9), the same DNL and INL at tt, and at ff_hot a DNL of 0.188 LSB against 0.203 LSB. A 100 ns step
+moved B9 by 0.025 units at tt.
 
 Results
 -------

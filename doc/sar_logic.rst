@@ -196,9 +196,11 @@ figure holds the charge of the CLK net and pins and no buffer of the bench's own
      - Cases
    * - ``logic``
      - tt
-     - conversions of 0, 1, 511, 512, 1022, 1023, 682 and 341, back to back at 100 kS/s;
+     - conversions of 0, 1, 511, 512, 1022 and 1023, back to back at 100 kS/s;
        ``code_errors`` counts those whose D[9:0] is not the binary search's code, or which have
-       other than one EOC edge
+       other than one EOC edge. Until commit 9b9516a it also ran 682 and 341, which
+       ``logic_corners`` runs at tt as well; they were taken out to keep ``make check`` within its
+       budget once the ``threshold`` bench was added
    * - ``logic_corners``
      - all five
      - the alternating codes 682 and 341: ``code_errors`` as above, ``clkc_errors`` (conversions
@@ -227,12 +229,13 @@ corners, with the fault's run of the restart row at each corner, would cost abou
 core-minutes against the 100 of ``make check``, of which the rest of the project takes 28
 (``doc/flow_times.rst``). The benches therefore cover less than the plan:
 
-- the eight codes at tt (``code_errors``, a row limited to tt with its reason);
-- the two alternating codes, the CLKC count and the supply current at every corner;
+- the codes 0, 1, 511, 512, 1022 and 1023 at tt (``code_errors``, a row limited to tt with its
+  reason);
+- the two alternating codes, the CLKC count and the supply current at every corner, tt included;
 - the restart cases at ss_cold and ff_hot (``restart_errors``, limited with its reason), so that
   the fault also runs at those two.
 
-The rest, eight codes at ss_cold, ss_hot, ff_cold and ff_hot and the restart cases at tt, ss_hot
+The rest, the six codes at ss_cold, ss_hot, ff_cold and ff_hot and the restart cases at tt, ss_hot
 and ff_cold, is not run. ``signoff/pending`` cannot carry it, because its rows must stand on the
 locked list, so the two rows say it in their reasons and issue 9 stays open for it. Faster
 integration would close it within the budget; none found so far runs every case (below).

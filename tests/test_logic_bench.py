@@ -59,7 +59,7 @@ def test_codes_sequence():
     first = plan.checks[0]
     assert (first.start, first.read, first.stop) == (3.25 * 625, 18.5 * 625, 19.25 * 625)
     assert plan.steps[0] == (19 * 625, logic.CODES[1])
-    assert plan.supply == (17 * 625, 129 * 625)
+    assert plan.supply == (17 * 625, 97 * 625)  # conversions 2 to 6
     assert plan.stop >= plan.checks[-1].stop
 
 

@@ -25,7 +25,7 @@ SAMPLE_NS = 2000  # top plate and hold capacitor leave VCM
 RELEASE_NS = 2300  # bottom plates leave VIN, so BT falls to VSS
 STEP_NS = 200  # each bank falls to VSS, then returns to VDD
 SETTLE_NS = 10  # a reading is taken this long before the next edge
-PRINT_NS = 10  # transient step; the PWL corners set the breakpoints at the edges
+PRINT_NS = 40  # transient step; the PWL corners set the breakpoints at the edges
 PORTS = ("VIN", "VCMT", "SMPT", "SMPB", "CLKC", "OUTP", "OUTN", "VDD", "VSS") + tuple(f"BIT{k}" for k in range(BITS))
 READING = re.compile(r"^\s*(v\d+)\s*=\s*(\S+)", re.I)
 

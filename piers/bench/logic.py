@@ -14,7 +14,7 @@ BITS = 10
 PORTS = ("CLK", "START", "OUTP", "SMPT", "SMPB", *(f"BIT{k}" for k in range(BITS - 1, -1, -1)), "CLKC",
          *(f"D{k}" for k in range(BITS - 1, -1, -1)), "EOC", "VDD", "VSS")
 MODES = ("codes", "corners", "restart")
-CODES = (0, 1, 511, 512, 1022, 1023, 682, 341)
+CODES = (0, 1, 511, 512, 1022, 1023)  # the alternating patterns run at tt with CORNER_CODES
 CORNER_CODES = (682, 341)  # the alternating patterns, which set and clear every bit in turn
 
 # TIMING (ns)

@@ -25,15 +25,15 @@ CLOCK_HIGH = 311.5
 OPEN = 300.0  # top-plate and hold switches open
 SWITCH_EDGE = 2.0
 STEP = 400.0  # residue stepped onto the top plate
-DECISIONS = 4  # the last one is measured
-TRIAL = 3  # decision that takes the trial residue
+DECISIONS = 3  # the last one is measured
+TRIAL = 2  # decision that takes the trial residue
 READ_BEFORE = 1.0  # TOP - HOLD this long before the measured edge
 DECIDED_AFTER = 300.0  # outputs read this long after it, before the clock falls
 TRIAL_EDGE = 2.0
 
 # BISECTION
-BRACKET_LSB = 32.0  # residue from -32 to +32 LSB
-STEPS = 12  # 64 LSB / 2^12, a resolution of 1/64 LSB
+BRACKET_LSB = 16.0  # residue from -16 to +16 LSB
+STEPS = 11  # 32 LSB / 2^11, a resolution of 1/64 LSB
 HALF_UNITS = 2 ** (STEPS - 1)
 OPTIONS = "reltol=1e-5"  # at the default 1e-3, TOP - HOLD at the edge moved by 2 LSB with the breakpoints
 

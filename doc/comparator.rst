@@ -208,8 +208,10 @@ The deck runs at ``reltol=1e-5``. At the default 1e-3 the threshold of the same 
 within 0.001 LSB (runs by hand of the bench's steady deck at tt).
 
 Before the change, the core of commit 3a6e9ba, with its 1.18 pF hold capacitor and small hold switch,
-read as follows (``signoff sim`` of this bench in a worktree of that commit, with the bench file and a
-configuration of the two cells copied in):
+read as follows (``signoff sim`` of the bench of commit 9b9516a in a worktree of commit 3a6e9ba, with
+the bench file and a configuration of the two cells copied in). That bench measured the fourth edge
+and bisected over +-32 LSB. The present one measures the third edge over +-16 LSB, which still holds
+the thresholds of the fault below, down to -12.6 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -264,7 +266,7 @@ configuration of the two cells copied in):
      - 3.17
 
 The hold capacitor now equals the top plate (``doc/sar_core.rst``). ``signoff run
-signoff/sar_adc.toml`` at commit 9b9516a, on the extracted cells, reads:
+signoff/sar_adc.toml`` in ``.ci/run`` at commit 2f7ab05, on the extracted cells, reads:
 
 .. list-table::
    :header-rows: 1
@@ -289,33 +291,33 @@ signoff/sar_adc.toml`` at commit 9b9516a, on the extracted cells, reads:
      - -0.089
      - -0.098
      - -0.017
-     - -0.094
+     - -0.095
      - -0.017
      - -0.095
      - 0.081
    * - ss_hot
      - -0.024
-     - -0.134
+     - -0.118
      - -0.016
      - -0.128
      - -0.012
      - -0.017
-     - 0.122
+     - 0.116
    * - ff_cold
      - -0.093
-     - -0.112
+     - -0.113
      - -0.037
-     - -0.111
+     - -0.112
      - -0.052
-     - -0.103
+     - -0.104
      - 0.075
    * - ff_hot
-     - -0.111
+     - -0.112
      - -0.115
-     - -0.047
+     - -0.048
      - -0.136
-     - -0.043
-     - -0.105
+     - -0.044
+     - -0.121
      - 0.092
 
 The bench read 11.33 pF on TOP and 11.26 pF on HOLD in the same run, a ratio of 0.994.

@@ -369,7 +369,7 @@ Found while building
        (``doc/comparator.rst``).
      - The hold capacitor equals the top plate (11.26 pF against 11.33 pF, three ``cap_cmim``), and
        the hold switch equals the top-plate switch (``doc/sar_core.rst``).
-     - ``threshold_spread`` row (0.2 LSB), 0.075 to 0.122 LSB at commit 9b9516a, guarded by the
+     - ``threshold_spread`` row (0.2 LSB), 0.075 to 0.116 LSB at commit 2f7ab05, guarded by the
        fault ``hold_cap_shrunk``
    * - 21
      - With the hold capacitor at 11.26 pF the VCM buffer settles about twice the capacitance. The
@@ -382,7 +382,7 @@ Found while building
        bottom-plate sampling edge, where the front end converts VCMT.
      - Followers at 1:5, always on, with no boost: 17.6 mV at ss_cold on the extracted core
        (``signoff sim``), for a quarter more follower current (``doc/vcm_buffer.rst``).
-     - ``top_plate_error`` row at every corner, 17.6 mV at ss_cold at commit 9b9516a
+     - ``top_plate_error`` row at every corner, 17.6 mV at ss_cold at commit 2f7ab05
    * - 22
      - About 0.1 LSB of the threshold still follows the sign of the previous decision. In the
        extracted ``strongarm`` OUTP couples 1.97 fF to LN and OUTN 1.97 fF to LP. Taking those
@@ -395,10 +395,10 @@ Found while building
 Review of the top level
 -----------------------
 
-Before the top level was filed, one reviewer who had no part in the plan got the specification, the
-plan, the draft of the top-level issue and the figures of the built core, and worked cases through
-them with small ngspice runs of the comparator schematic and of the core. The numbers below follow
-that review.
+Before the top level was filed, a review apart from the plan worked cases through the
+specification, the plan, the draft of the top-level issue and the figures of the built core, with
+small ngspice runs of the comparator schematic and of the core. The numbers below follow that
+review.
 
 .. list-table::
    :header-rows: 1

@@ -127,8 +127,24 @@ and ``SIGNOFF OPEN`` for the ADC, whose rows took 794 s and whose five faults 67
 Threshold bench
 ---------------
 
-The ``threshold`` bench runs six bisections of twelve short transients at each corner, one after the
-other in one process. In ``signoff run signoff/sar_adc.toml`` at commit 9b9516a a corner took 42 s to
-47 s (from the times of the bench's first deck and its last output file), while the other benches of
-that sign-off shared the eight cores. The five corners and the five of the fault ``hold_cap_shrunk``
-add about 7.5 core-minutes to ``make check``.
+The ``threshold`` bench runs six bisections of short transients at each corner, one after the other
+in one process. ``time .ci/run`` in a clean clone of commit 9a8c18a, with ``shared/`` beside it and
+an empty ``HOME``, alone on the machine, gave rc 0 in 31 min 35 s and 105 min 17 s user plus 53 s
+system time, 106.2 core-minutes, of which the environment and ``make`` took 0.6 (the same script
+without ``make check`` in another clean clone). ``make check`` was then over its 100 core-minutes.
+Besides the bench (42 s to 51 s a corner, and more under its fault), the three SAR logic benches ran
+about a fifth slower than in the runs of commit 3a6e9ba, with the same code.
+
+Commit 2f7ab05 brought it back under the budget without dropping a case:
+
+- the ``threshold`` bench measures the third clock edge instead of the fourth and bisects over
+  +-16 LSB in 11 steps instead of +-32 LSB in 12, at the same resolution (``doc/comparator.rst``);
+- the ``linearity`` bench steps at 40 ns instead of 10 ns, which matters for its 40 samples and for
+  the 40 of the ``msb_unit_removed`` fault (``doc/sar_core.rst``);
+- the ``logic`` bench no longer runs 682 and 341, which ``logic_corners`` runs at tt as well
+  (``doc/sar_logic.rst``).
+
+``time .ci/run`` in a clean clone of commit 2f7ab05, set up in the same way and alone on the machine:
+rc 0 in 24 min 3 s of wall time, with 87 min 55 s user plus 48 s system time, 88.7 core-minutes for
+the whole of ``.ci/run``. The ADC's rows took 674 s and its six faults 614 s of wall time. The
+``threshold`` bench took 192 s over its five corners, the ``logic`` bench 547 s.

@@ -78,7 +78,7 @@ previous decision and idle time, which is DNL that the ``linearity`` bench canno
   take the same charge when ST falls;
 - the plates lie over the ladder and the comparator, so the cell did not grow.
 
-The spread is now 0.08 to 0.12 LSB at the five corners, against the 0.2 LSB row. What is left follows
+The spread is now 0.075 to 0.116 LSB at the five corners, against the 0.2 LSB row. What is left follows
 the sign of the previous decision and comes from the comparator's own layout (``doc/comparator.rst``).
 
 The larger hold capacitor doubles what the VCM buffer settles during sampling, so its followers went
@@ -130,8 +130,8 @@ Results
 -------
 
 ``signoff run signoff/sar_adc.toml`` on the extracted netlist, at commit fc34d38 (1.18 pF hold
-capacitor, 1:4 followers) and at commit 9b9516a (hold capacitor equal to the top plate, 1:5
-followers). The specification rows take 40 mismatch samples at tt, the project's rows the five
+capacitor, 1:4 followers) and in ``.ci/run`` at commit 2f7ab05 (hold capacitor equal to the top
+plate, 1:5 followers, the ``linearity`` bench at a 40 ns step). The specification rows take 40 mismatch samples at tt, the project's rows the five
 corners without mismatch.
 
 .. list-table::
@@ -141,7 +141,7 @@ corners without mismatch.
    * - Row
      - Limit
      - Worst at fc34d38
-     - Worst at 9b9516a
+     - Worst at 2f7ab05
    * - ``dnl`` (40 samples)
      - 0.5 LSB
      - 0.281 LSB, tt sample 5
@@ -153,19 +153,19 @@ corners without mismatch.
    * - ``enob`` (40 samples)
      - 9.0 bit
      - 9.342 bit, tt sample 26
-     - 9.356 bit, tt sample 39
+     - 9.357 bit, tt sample 39
    * - ``dnl_corners``
      - 0.5 LSB
      - 0.203 LSB, ff_hot
-     - 0.203 LSB, ff_hot
+     - 0.188 LSB, ff_hot
    * - ``inl_corners``
      - 1 LSB
      - 0.109 LSB, ff_hot
-     - 0.103 LSB, ff_hot
+     - 0.094 LSB, ff_hot
    * - ``enob_corners``
      - 9.0 bit
      - 9.379 bit, ff_hot
-     - 9.390 bit, ff_hot
+     - 9.393 bit, ff_hot
    * - ``attenuation``
      - 0.9 or more
      - 0.984, ff_hot
@@ -173,7 +173,7 @@ corners without mismatch.
    * - ``attenuation_mc``
      - 0.9 or more
      - 0.986, tt sample 26
-     - 0.986, tt sample 10
+     - 0.986, tt sample 34
    * - ``weight_error``
      - 0.1 units
      - 0.030 units, tt
@@ -193,7 +193,7 @@ corners without mismatch.
    * - ``threshold_spread``
      - 0.2 LSB
      - no bench yet (3.88 LSB at ff_cold on the core of commit 3a6e9ba, ``doc/comparator.rst``)
-     - 0.122 LSB, ss_hot
+     - 0.116 LSB, ss_hot
 
 The hold capacitor and its switch now match the top plate's, so TOP and HOLD leave VCM together and
 ``top_hold_error`` fell from 0.221 mV to 3.6 uV. ``vcm_settling`` prints that figure with
@@ -242,8 +242,8 @@ Faults
      - ``spec:threshold_spread``
 
 All three, and the comparator's ``comparator_pair_shrunk``, are caught in the run at commit fc34d38.
-``hold_cap_shrunk`` is caught in the run at commit 9b9516a, where ``threshold_spread`` reads 2.74 to
-3.86 LSB over the five corners.
+``hold_cap_shrunk`` is caught in ``.ci/run`` at commit 2f7ab05, where ``threshold_spread`` reads 2.62
+to 3.77 LSB over the five corners.
 With the MSB unit removed, ``dnl`` reads 0.78 LSB to 1 LSB over the 40 samples.
 
 Layout

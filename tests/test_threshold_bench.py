@@ -73,10 +73,37 @@ def test_short_capacitor_line_fails(text):
         bench.read_loads(text.replace("Cw5 gn hold 1e-16", "Cw5 gn hold"))
 
 
+@pytest.mark.parametrize("extra", ["R1 hold vcm 1e6", "D1 VSS top dantenna", "L1 top b9 1n"])
+def test_unknown_element_on_an_input_fails(text, extra):
+    with pytest.raises(bench.BenchError, match="does not model"):
+        bench.read_loads(text.replace(".ends", f"{extra}\n.ends"))
+
+
 def test_unknown_device_on_an_input_fails(text):
-    extra = "R1 hold vcm 1e6\n.ends"
-    with pytest.raises(bench.BenchError, match="resistor on TOP or HOLD"):
+    extra = "X12 hold xbuf_st gn VSS sg13_lv_nmos w=1u l=0.13u\n.ends"
+    with pytest.raises(bench.BenchError, match="unexpected device"):
         bench.read_loads(text.replace(".ends", extra))
+
+
+def test_top_without_bank_plates_fails(text):
+    cut = "\n".join(line for line in text.splitlines() if not line.startswith(("X0 ", "X1 ", "X2 ")))
+    cut = cut.replace("X3 VSS VSS cap_cmim", "X3 top VSS cap_cmim")
+    with pytest.raises(bench.BenchError, match="joins TOP to a bank"):
+        bench.read_loads(cut)
+
+
+def test_run_refuses_a_missing_comparator_or_header(text, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    with pytest.raises(bench.BenchError, match="no subcircuit strongarm"):
+        bench.run(header, netlist, tmp_path, VDD)
+    netlist.write_text(text + ".subckt strongarm INP INN CLK OUTP OUTN VDD\n.ends\n")
+    with pytest.raises(bench.BenchError, match="has the ports"):
+        bench.run(header, netlist, tmp_path, VDD)
+    with pytest.raises(bench.BenchError, match="is missing"):
+        bench.run(tmp_path / "none.spice", netlist, tmp_path, VDD)
 
 
 def test_missing_core_fails(text):
@@ -88,8 +115,10 @@ def test_rectangle_keeps_area_and_perimeter():
     width, length = bench.rectangle(20.28, 31.2)
     assert width * length == pytest.approx(20.28)
     assert 2 * (width + length) == pytest.approx(31.2)
+    # a square is the most area for its perimeter: 10 um x 10 um holds, 0.01 um2 more does not
+    assert bench.rectangle(100.0, 40.0) == pytest.approx((10.0, 10.0))
     with pytest.raises(bench.BenchError):
-        bench.rectangle(100.0, 30.0)
+        bench.rectangle(100.01, 40.0)
 
 
 # DECK
@@ -153,6 +182,15 @@ def test_undecided_output_fails(monkeypatch):
     text = _step_lines([(step.x, step.diff, step.high) for step in HAND], outp_high=0.7, outp_low=0.5)
     with pytest.raises(bench.BenchError, match="had not decided"):
         bench.parse_steps(text, VDD)
+
+
+def test_decided_just_past_half_the_supply(monkeypatch):
+    monkeypatch.setattr(bench, "STEPS", 4)
+    steps = [(step.x, step.diff, step.high) for step in HAND]
+    # the outputs must stand more than VDD/2 (0.6 V) apart
+    assert len(bench.parse_steps(_step_lines(steps, outp_high=0.91, outp_low=0.3), VDD)) == 4
+    with pytest.raises(bench.BenchError, match="had not decided"):
+        bench.parse_steps(_step_lines(steps, outp_high=0.89, outp_low=0.3), VDD)
 
 
 def test_missing_step_fails(monkeypatch):

@@ -186,13 +186,15 @@ def read_loads(text):
             terms = [deck_nodes[drain], SWITCH_GATE[mos.group(2).lower()], deck_nodes[source], body_node]
             rest = " ".join(f"{key}={value}" for key, value in params.items())
             loads[INPUTS[inputs.pop()]].switches.append(f"{' '.join(terms)} {model} {rest}")
-        elif kind == "R" and re.search(r"\b(top|hold)\b", line, re.I):
-            raise BenchError(f"a resistor on TOP or HOLD, which this bench does not model: {line!r}")
+        elif kind != "." and re.search(r"\b(top|hold)\b", line, re.I):
+            raise BenchError(f"an element on TOP or HOLD that this bench does not model: {line!r}")
     for node, load in loads.items():
         if not load.mim:
             raise BenchError(f"no MIM capacitor found on {node}")
         if not load.switches:
             raise BenchError(f"no switch from {node} to VCM found")
+    if "DAC" not in loads["TOP"].mim:
+        raise BenchError("no MIM capacitor joins TOP to a bank, so no residue can be stepped onto it")
     return loads
 
 

@@ -205,7 +205,9 @@ attenuation or on the charge that the switches leave. ``threshold_lsb`` is the s
 
 The deck runs at ``reltol=1e-5``. At the default 1e-3 the threshold of the same case moved by up to
 2 LSB when only the breakpoints of the trial source changed. At ``reltol=1e-5`` and ``1e-6`` it agreed
-within 0.001 LSB (runs by hand of the bench's steady deck at tt).
+within 0.001 LSB. These were runs by hand of the bench's steady deck at tt, on the extracted cells of
+the working tree that became commit 9b9516a, whose TOP and HOLD loads and switches are those of
+that commit.
 
 Before the change, the core of commit 3a6e9ba, with its 1.18 pF hold capacitor and small hold switch,
 read as follows (``signoff sim`` of the bench of commit 9b9516a in a worktree of commit 3a6e9ba, with
@@ -328,7 +330,8 @@ one side or the other. In the extracted ``strongarm`` OUTP couples 1.97 fF to LN
 LP (``Cw43`` and ``Cw34``), where the NOR latch's output columns run beside the regeneration nodes.
 With those two capacitors and the two smaller ones between the same nets (``Cw33``, ``Cw44``) taken
 out of a copy of the extracted netlist, the ``plus256`` and ``minus256`` decks at tt read -0.081 and
--0.079 LSB, a spread of 0.002 LSB (runs by hand). A latch layout that keeps the output columns away
+-0.079 LSB, a spread of 0.002 LSB (runs by hand of the decks of the bench at commit 9b9516a, which
+measured the fourth edge, on the extracted cells of that commit). A latch layout that keeps the output columns away
 from LN and LP would remove the rest. It is not drawn yet.
 
 The kick itself was checked by hand on the core of commit 3a6e9ba at tt. The bench's steady deck,

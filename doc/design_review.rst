@@ -374,20 +374,24 @@ Found while building
    * - 21
      - With the hold capacitor at 11.26 pF the VCM buffer settles about twice the capacitance. The
        top plate missed its 20 mV row at ss_cold after a full-scale step: 22.8 mV on the extracted
-       core with the 1:4 followers (``signoff run signoff/sar_adc.toml`` on the working tree of this
-       change before the buffer was mended), against 10.8 mV with the small hold capacitor. A first
+       core with the 1:4 followers (``signoff run signoff/sar_adc.toml`` on the working tree of
+       commit 9b9516a before the buffer was mended, parent 3a6e9ba), against 10.8 mV with the small
+       hold capacitor at commit fc34d38. A first
        mend, 1:2 followers always on and a 1:6 boost pair switched on ST and STN during sampling, met
-       the row with less average current, but a design review with schematic runs found that its
+       the row with less average current, but a design review with schematic runs of its own
+       (decks outside the repository) found that its
        turn-off kicked GP by 47 mV through the boost's gate charge and moved VCMT by 5 to 8 mV at the
        bottom-plate sampling edge, where the front end converts VCMT.
      - Followers at 1:5, always on, with no boost: 17.6 mV at ss_cold on the extracted core
-       (``signoff sim``), for a quarter more follower current (``doc/vcm_buffer.rst``).
+       (``signoff sim signoff/sar_adc.toml vcm_settling`` on the same working tree), for a quarter
+       more follower current (``doc/vcm_buffer.rst``).
      - ``top_plate_error`` row at every corner, 17.6 mV at ss_cold at commit 2f7ab05
    * - 22
      - About 0.1 LSB of the threshold still follows the sign of the previous decision. In the
        extracted ``strongarm`` OUTP couples 1.97 fF to LN and OUTN 1.97 fF to LP. Taking those
        capacitors out of a copy of the netlist brought the spread of the ``plus256`` and
-       ``minus256`` cases at tt from 0.116 LSB to 0.002 LSB (runs by hand, ``doc/comparator.rst``).
+       ``minus256`` cases at tt from 0.116 LSB to 0.002 LSB (runs by hand on the cells of commit
+       9b9516a, ``doc/comparator.rst``).
      - None yet. A latch layout that keeps the output columns away from LN and LP would remove it.
        The spread is inside its 0.2 LSB row at every corner.
      - ``threshold_spread`` at every corner

@@ -45,7 +45,8 @@ its switch equal the top plate and its switch, so the clock edge kicks both inpu
      - three ``cap_cmim``: two of 47.5 um x 69.3 um over the ladder and one of 29.6 um square over
        the comparator, 11 213 fF by hand (1.5 fF/um2 and 0.04 fF/um) and about 10.1 pF at the
        ``cap_bcs`` corner. MIM.g allows 5625 um2 a device. The ``threshold`` bench reads 11.26 pF on
-       HOLD and 11.33 pF on TOP from the extracted cell, wiring and MIM together
+       HOLD and 11.33 pF on TOP from the extracted cell, wiring and MIM together (``.ci/run`` at
+       commit 2f7ab05)
    * - comparator
      - ``strongarm`` (``doc/comparator.rst``)
 
@@ -66,8 +67,9 @@ Hold capacitor
 --------------
 
 The first core (commit 3a6e9ba) had a 1.18 pF hold capacitor. When the comparator's clock rises,
-its tail falls by about 0.57 V and the input pair draws some 70 fC from each input, which moved HOLD
-about ten times further than the 11.3 pF top plate. The ``threshold`` bench read a threshold of
+its tail falls by about 0.57 V and the input pair draws some 57 fC from HOLD (a run by hand of the
+bench's deck on the core of that commit, ``doc/comparator.rst``), which moved HOLD about ten times
+further than the 11.3 pF top plate. The ``threshold`` bench read a threshold of
 -7.7 to -8.7 LSB in steady clocking on the extracted core, and a spread of 2.7 to 3.9 LSB over the
 previous decision and idle time, which is DNL that the ``linearity`` bench cannot see
 (``doc/comparator.rst``). The hold capacitor now equals the top plate:

@@ -48,17 +48,21 @@ Bottom-plate sampling pushes up to 13 pC into VCM at the start of each window, a
 window the followers must bring the top plate back within the 20 mV of the ``top_plate_error`` row.
 Their current is lowest at ss_cold, and in weak inversion their gm goes with it. With the hold
 capacitor grown to the top plate's size they settle about 22.6 pF instead of 12.5 pF, and the 1:4
-followers of the first drawing left 22.8 mV at ss_cold on the extracted core. On the schematic at
-ss_cold, 1:5 gave 16.8 mV, 1:6 13.0 mV and 1:8 7.8 mV (``signoff sim signoff/sar_adc.toml
-vcm_settling --schematic --corner ss_cold`` in copies of the working tree). We took 1:5, which reads
-17.6 mV on the extracted core and adds a quarter to the follower current, about 0.7 uA at ff_hot if
-the 2.9 uA that the review of the top level measured there scales with the ratio.
+followers of the first drawing left 22.8 mV at ss_cold on the extracted core (``signoff run
+signoff/sar_adc.toml`` on the working tree of commit 9b9516a before the buffer was changed, parent
+3a6e9ba). On the schematic at ss_cold, 1:5 gave 16.8 mV, 1:6 13.0 mV and 1:8 7.8 mV (``signoff sim
+signoff/sar_adc.toml vcm_settling --schematic --corner ss_cold`` in copies of that working tree with
+the follower sizes changed). We took 1:5, which reads 17.6 mV on the extracted core (``.ci/run`` at
+commit 2f7ab05) and adds a quarter to the follower current, about 0.7 uA at ff_hot if the 2.9 uA
+that the review of the top level measured there scales with the ratio. That current was not
+simulated.
 
 A boost pair that conducted only while SMPT was high, at 1:2 always on and 1:6 during sampling,
-met the row with less average current. A design review with schematic runs found that when the
-boost turned off, the gate charge of its devices kicked GP by 47 mV and, through the ladder, moved
-VCMT by 5 to 8 mV at the bottom-plate sampling edge, where the front end converts VCMT
-(``doc/design_review.rst``, finding 21). The boost was dropped.
+met the row with less average current. A design review with schematic runs of its own (decks kept
+outside the repository, on the working tree of commit 9b9516a before the buffer settled at 1:5)
+found that when the boost turned off, the gate charge of its devices kicked GP by 47 mV and,
+through the ladder, moved VCMT by 5 to 8 mV at the bottom-plate sampling edge, where the front end
+converts VCMT (``doc/design_review.rst``, finding 21). The boost was dropped.
 
 Floorplan
 ---------

@@ -69,9 +69,19 @@ def test_hold_plates_stand_over_the_ladder_left_of_the_buffer(built):
 
 
 def test_hold_plate_past_the_buffer_is_refused(monkeypatch):
-    monkeypatch.setattr(core, "HOLD_PLATES", ((60.0, 69.3), (47.5, 69.3)))
+    # the second plate's Metal5 may end 1 um short of the buffer's Metal5 drop at 62.67 um; at
+    # 47.5 um wide it ends at 62.4 um, and 0.3 um wider it ends at 62.7 um
+    monkeypatch.setattr(core, "HOLD_PLATES", ((47.5, 69.3), (47.8, 69.3)))
     with pytest.raises(core.CoreError, match="hold plate 2"):
         core.sar_core(name="sar_core_wide_plates")
+
+
+def test_hold_plate_past_the_gn_track_is_refused(monkeypatch):
+    # the plates' Metal5 may reach 219.255 um, 1 um below the GN stack pad; 69.3 um tall they end at
+    # 219.25 um, and 10 nm taller at 219.26 um
+    monkeypatch.setattr(core, "HOLD_PLATES", ((47.5, 69.31), (47.5, 69.31)))
+    with pytest.raises(core.CoreError, match="hold plate 1"):
+        core.sar_core(name="sar_core_tall_plates")
 
 
 def test_input_via_off_the_gate_strap_is_refused(monkeypatch):

@@ -5,6 +5,11 @@ Every cell names its generator, its schematic and how its layout was drawn. A ce
 laygo2 is a laygo2 ``Design`` of templates on placement and routing grids, written to GDS through
 ``klayout.db`` by ``piers/tech/gds.py``. A cell drawn with ``klayout.db`` is made of shapes directly.
 
+Every generator draws its rectangles, pins, vias and via stacks through ``piers/tech/draw.py``, which
+puts laygo2 ``Rect`` and ``Pin`` objects and via instances into the ``Design``. The switch, comparator,
+buffer and core generators keep only their wire conventions (track widths and pad sizes), as methods
+of a subclass of ``Drawing``.
+
 .. list-table::
    :header-rows: 1
 

@@ -3,11 +3,11 @@
 import klayout.db as db
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
 
 from piers import tech as sg13
 from piers.primitives.banks import bank_names, unit_counts
 from piers.primitives.guard_ring import CONTENT_CLEARANCE, NWELL_ENCLOSURE, PSD_ENCLOSURE, RING_WIDTH, draw_guard_ring
+from piers.tech.draw import Drawing
 from piers.tech.gds import TRANSFORMS
 
 NMOS = "sg13_lv_nmos"
@@ -52,9 +52,6 @@ LANE_PITCH = 510  # two via pads Mn.b apart
 
 SUPPLY_SOURCES = {"N1", "N2", "P1", "P2", "NB", "NC", "ND", "PA", "PB", "PC"}  # by role, XNB9 is NB
 
-VIAS = {("Metal1", "Metal2"): "via1", ("Metal2", "Metal3"): "via2", ("Metal3", "Metal4"): "via3"}
-METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
-
 
 class SwitchError(ValueError):
     """The switch cell cannot be drawn as asked."""
@@ -80,15 +77,7 @@ def _mid(a, b):
     return (a + b) // 10 * 5
 
 
-class _Drawing:
-    def __init__(self, design, tech):
-        self.design = design
-        self.vias = {name: tech.via_template(name) for name in VIAS.values()}
-
-    def rect(self, x0, y0, x1, y1, layer, net=None):
-        self.design.append(Rect(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]),
-                                layer=[layer, "drawing"], netname=net))
-
+class _Drawing(Drawing):
     def vertical(self, x, y0, y1, layer, net=None, width=WIRE):
         low, high = min(y0, y1) - PAD // 2, max(y0, y1) + PAD // 2
         if high - low < METAL_AREA // width:
@@ -101,27 +90,10 @@ class _Drawing:
             high = low + -(-METAL_AREA // width // 5) * 5
         self.rect(low, y - width // 2, high, y + width // 2, layer, net)
 
-    def via(self, lower, x, y):
-        instance = self.vias[VIAS[lower, METALS[METALS.index(lower) + 1]]].generate()
-        instance.xy = np.array([x, y])
-        self.design.append(instance)
-
     def stack(self, x, y, bottom, top, net=None, across=False):
-        """Vias from bottom to top metal at (x, y); a pad between two vias gets a stub of Mn.d area.
-
-        The stub runs along y, or along x when across is set, as on a gate strap.
-        """
-        low, high = METALS.index(bottom), METALS.index(top)
-        half_x, half_y = (PATCH // 2, PAD // 2) if across else (PAD // 2, PATCH // 2)
-        for index in range(low, high):
-            self.via(METALS[index], x, y)
-            if index > low:
-                self.rect(x - half_x, y - half_y, x + half_x, y + half_y, METALS[index], net)
-
-    def pin(self, name, box, layer, net=None):
-        x0, y0, x1, y1 = box
-        self.design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], netname=net or name,
-                               name=name))
+        """A via stack whose pads between two vias are stubs of Mn.d area, along y or, when across is set,
+        along x, as on a gate strap."""
+        super().stack(x, y, bottom, top, (PATCH, PAD) if across else (PAD, PATCH), net)
 
 
 class _Row:
@@ -351,13 +323,13 @@ def bit_switches(name="bit_switches", tech=None):
                     to_ring(column, vss_high if role == "NS" else vdd_high, net)
                 else:
                     vin_columns.append(_centre_x(column))
-                    draw.via("Metal1", _centre_x(column), vin_y)
+                    draw.via("via1", _centre_x(column), vin_y)
         draw.horizontal(vin_y, min(vin_columns), max(vin_columns), "Metal2", "VIN", width=PAD)
         for bank, straps in bank_straps.items():
             xs = [straps["lane"]] + straps["extra"]
             for instance in straps["n" if row is sn else "p"]:
                 for column in _columns(instance, "D"):
-                    draw.via("Metal1", _centre_x(column), b_y)
+                    draw.via("via1", _centre_x(column), b_y)
                     xs.append(_centre_x(column))
             draw.horizontal(b_y, min(xs), max(xs), "Metal2", bank, width=PAD)
 
@@ -366,8 +338,8 @@ def bit_switches(name="bit_switches", tech=None):
     for bank, straps in bank_straps.items():
         lane = straps["lane"]
         draw.stack(lane, b_low, "Metal2", "Metal4", bank)
-        draw.via("Metal2", lane, b_high)
-        draw.via("Metal3", lane, b_high)
+        draw.via("via2", lane, b_high)
+        draw.via("via3", lane, b_high)
         draw.vertical(lane, b_low, b_high, "Metal4", bank)
         draw.rect(lane - PIN_WIRE // 2, b_high - PAD // 2, lane + PIN_WIRE // 2, top, "Metal3", bank)
         top_pins[bank] = lane
@@ -380,14 +352,14 @@ def bit_switches(name="bit_switches", tech=None):
     for instance, net in switch_gates:
         gate = _box(instance.pins["G"].xy)
         gx, gy = _centre_x(gate), _mid(gate[1], gate[3])
-        draw.via("Metal1", gx, gy)
-        draw.via("Metal2", gx, tracks_switch[net])
+        draw.via("via1", gx, gy)
+        draw.via("via2", gx, tracks_switch[net])
         draw.vertical(gx, gy, tracks_switch[net], "Metal2", net)
 
     # VIN rises in the control slice from the bottom edge
     vin_join = vss_low + 700
     draw.rect(vin_x - PIN_WIRE // 2, 0, vin_x + PIN_WIRE // 2, vin_join + PAD // 2, "Metal3", "VIN")
-    draw.via("Metal3", vin_x, vin_join)
+    draw.via("via3", vin_x, vin_join)
     draw.stack(vin_x, y_switch_p - STRAP_LOW, "Metal2", "Metal4", "VIN")
     draw.stack(vin_x, y_switch_n + STRAP_LOW, "Metal2", "Metal4", "VIN")
     draw.vertical(vin_x, vin_join, y_switch_n + STRAP_LOW, "Metal4", "VIN")
@@ -413,7 +385,7 @@ def bit_switches(name="bit_switches", tech=None):
         ng_p = _centre_x(_columns(devices["PD"], "D")[0])
         for xs, y in ((pg_p, p_y), (ng_n, n_y)):
             for column_x in xs:
-                draw.via("Metal1", column_x, y)
+                draw.via("via1", column_x, y)
             draw.horizontal(y, min(xs), max(xs), "Metal2")
         draw.stack(pg_n, n_y, "Metal1", "Metal4", f"PG{k}")
         draw.stack(pg_n, p_y, "Metal2", "Metal4", f"PG{k}")
@@ -432,9 +404,9 @@ def bit_switches(name="bit_switches", tech=None):
             if 0 < abs(high_x - low_x) < LANE_PITCH:
                 raise SwitchError(f"{bank}: the {net} jog is {abs(high_x - low_x)} nm long, under {LANE_PITCH} nm")
             draw.vertical(low_x, n_y, jog, "Metal4", f"{net}{k}")
-            draw.via("Metal3", low_x, jog)
+            draw.via("via3", low_x, jog)
             draw.horizontal(jog, low_x, high_x, "Metal3", f"{net}{k}", width=PAD)
-            draw.via("Metal3", high_x, jog)
+            draw.via("via3", high_x, jog)
             gate_y = _mid(gate[1], gate[3])
             draw.stack(high_x, gate_y, "Metal1", "Metal4", f"{net}{k}", across=True)
             draw.vertical(high_x, jog, gate_y, "Metal4", f"{net}{k}")
@@ -447,8 +419,8 @@ def bit_switches(name="bit_switches", tech=None):
     for lane_x, net in ((sbn_x, "SBN"), (sb_x, "SB")):
         draw.stack(lane_x, y_logic_n - LOGIC_STRAP, "Metal1", "Metal4", net)
         draw.stack(lane_x, y_logic_p + LOGIC_STRAP, "Metal1", "Metal4", net)
-        draw.via("Metal3", lane_x, tracks_logic[net])
-        draw.via("Metal3", lane_x, tracks_switch[net])
+        draw.via("via3", lane_x, tracks_logic[net])
+        draw.via("via3", lane_x, tracks_switch[net])
         draw.vertical(lane_x, y_logic_n - LOGIC_STRAP, tracks_switch[net], "Metal4", net)
     draw.rect(smpb_x - PIN_WIRE // 2, 0, smpb_x + PIN_WIRE // 2, tracks_logic["BIT"] + WIRE // 2, "Metal3", "SMPB")
     draw.horizontal(tracks_logic["BIT"], smpb_track[0], smpb_track[1], "Metal3", "SMPB")
@@ -457,10 +429,10 @@ def bit_switches(name="bit_switches", tech=None):
     # logic gates: one Metal2 stub joins the NMOS and PMOS gate of a slot
     bit_spans = {}
     for gx, net, track in gate_stubs:
-        draw.via("Metal1", gx, gate_logic_n)
-        draw.via("Metal1", gx, gate_logic_p)
+        draw.via("via1", gx, gate_logic_n)
+        draw.via("via1", gx, gate_logic_p)
         draw.vertical(gx, gate_logic_n, gate_logic_p, "Metal2", net)
-        draw.via("Metal2", gx, tracks_logic[track])
+        draw.via("via2", gx, tracks_logic[track])
         if net.startswith("BIT"):
             bit_spans.setdefault(net, []).append(gx)
     for net, xs in bit_spans.items():
@@ -475,8 +447,8 @@ def bit_switches(name="bit_switches", tech=None):
     for y, net in ((vss_low, "VSS"), (vss_high, "VSS"), (vdd_low, "VDD"), (vdd_high, "VDD")):
         draw.rect(0, y - PAD // 2, right, y + PAD // 2, "Metal2", net)
         for via_x in range(x_ring - RING_WIDTH // 2, x_end + RING_WIDTH // 2 + 1, STRAP_VIA_PITCH):
-            draw.via("Metal1", _mid(via_x, via_x), y)
-        draw.via("Metal1", x_end + RING_WIDTH // 2, y)
+            draw.via("via1", _mid(via_x, via_x), y)
+        draw.via("via1", x_end + RING_WIDTH // 2, y)
     for ring_x in (x_ring - RING_WIDTH // 2, x_end + RING_WIDTH // 2):
         draw.rect(ring_x - RING_WIDTH // 2, vdd_low, ring_x + RING_WIDTH // 2, vdd_high, "Metal1", "VDD")
         draw.stack(ring_x, vss_low, "Metal2", "Metal4", "VSS", across=True)

@@ -2,7 +2,7 @@
 
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Rect
 
 from piers import tech as sg13
 from piers.adc.bit_switches import bit_switches
@@ -12,6 +12,7 @@ from piers.primitives.banks import bank_names
 from piers.primitives.cc_cap_array import EXIT_REACH, cc_cap_array
 from piers.primitives.guard_ring import ring_bounds
 from piers.primitives.rppd_ladder import rppd_ladder
+from piers.tech.draw import Drawing
 
 BITS = 10
 # Hold capacitor: cap_cmim plates (w, l in um) as large in all as the top plate. MIM.g limits one device
@@ -70,9 +71,6 @@ CUT = 190
 BAR = 200  # Metal2 over the comparator's 0.26 um gate straps, clear of the Metal2 straps 0.22 um away
 BAR_REACH = 615  # the bar's length past the Via1 cut centre, for Mn.d
 VIA2_STEP = 400  # Via2 beside the Via1 cut on the bar
-STACK = {"Metal1": ("via1", "via2", "via3", "via4"), "Metal2": ("via2", "via3", "via4"), "Metal3": ("via3", "via4"),
-         "Metal4": ("via4",)}
-ABOVE = {"Metal1": "Metal2", "Metal2": "Metal3", "Metal3": "Metal4", "Metal4": "Metal5"}
 
 
 class CoreError(ValueError):
@@ -92,15 +90,9 @@ def _centre(xy):
     return (x0 + x1) // 10 * 5, (y0 + y1) // 10 * 5
 
 
-class _Core:
+class _Core(Drawing):
     def __init__(self, name, tech):
-        self.design = Design(name=name, libname=sg13.LIBNAME)
-        self.tech = tech
-        self.vias = {}
-
-    def rect(self, x0, y0, x1, y1, layer, net=None):
-        self.design.append(Rect(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]),
-                                layer=[layer, "drawing"], netname=net))
+        super().__init__(Design(name=name, libname=sg13.LIBNAME), tech)
 
     def vertical(self, x, y0, y1, layer, width=TRACK, net=None):
         self.rect(x - width // 2, min(y0, y1) - PAD // 2, x + width // 2, max(y0, y1) + PAD // 2, layer, net)
@@ -108,27 +100,9 @@ class _Core:
     def horizontal(self, y, x0, x1, layer, width=TRACK, net=None):
         self.rect(min(x0, x1) - PAD // 2, y - width // 2, max(x0, x1) + PAD // 2, y + width // 2, layer, net)
 
-    def via(self, name, x, y):
-        if name not in self.vias:
-            self.vias[name] = self.tech.via_template(name)
-        instance = self.vias[name].generate()
-        instance.xy = np.array([x, y])
-        self.design.append(instance)
-
     def stack(self, x, y, low, high):
-        """Vias from metal low up to metal high at one point, with a pad of minimum area on each metal between."""
-        layer = low
-        while layer != high:
-            if layer not in STACK:
-                raise CoreError(f"no via stack from {low} up to {high}")
-            self.via(STACK[layer][0], x, y)
-            layer = ABOVE[layer]
-            if layer != high:
-                self.rect(x - PAD // 2, y - STACK_PAD // 2, x + PAD // 2, y + STACK_PAD // 2, layer)
-
-    def pin(self, name, box, layer):
-        x0, y0, x1, y1 = box
-        self.design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], netname=name, name=name))
+        """A via stack with a pad of Mn.d area on each metal between its vias."""
+        super().stack(x, y, low, high, (PAD, STACK_PAD))
 
     def absorb(self, other, dx, dy, prefix):
         """Copy the shapes and instances of other, moved by (dx, dy); its pins are returned, not copied."""

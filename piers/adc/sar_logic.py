@@ -2,9 +2,10 @@
 
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect, Text
+from laygo2.object.physical import Text
 
 from piers import tech as sg13
+from piers.tech import draw
 from piers.tech import rows as stdrows
 from piers.tech.rows import ROW, SITE, TRACKS, Block, RouteError, track_y, trunk_x
 
@@ -299,8 +300,7 @@ def _supplies(design, tech, width):
     """Metal2 straps at the left edge join the VSS rails and the VDD rails of the four rows."""
     via = tech.via_template("via1")
     for x, rails, net in ((VSS_STRAP_X, (0, 2 * ROW, 4 * ROW), "VSS"), (VDD_STRAP_X, (ROW, 3 * ROW, 5 * ROW), "VDD")):
-        design.append(Rect(xy=np.array([[x - STRAP_WIDTH // 2, rails[0] - 145], [x + STRAP_WIDTH // 2, rails[-1] + 145]]),
-                           layer=["Metal2", "drawing"], netname=net))
+        draw.rect(design, (x - STRAP_WIDTH // 2, rails[0] - 145, x + STRAP_WIDTH // 2, rails[-1] + 145), "Metal2", net)
         for y in rails:
             instance = via.generate()
             instance.xy = np.array([x, y])
@@ -328,7 +328,7 @@ def _draw(design, wires, vias, tech, name):
 
 
 def _pin(design, net, metal, x0, y0, x1, y1):
-    design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[metal, "pin"], netname=net, name=f"{net}_{metal}"))
+    draw.pin(design, f"{net}_{metal}", (x0, y0, x1, y1), metal, net)
 
 
 def _label(design, net, metal, x, y):

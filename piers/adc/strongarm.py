@@ -3,12 +3,13 @@
 import klayout.db as db
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
+from laygo2.object.physical import Rect
 
 from piers import tech as sg13
 from piers.primitives.diff_pair import diff_pair
 from piers.primitives.guard_ring import (CONTENT_CLEARANCE, NWELL_ENCLOSURE, PSD_ENCLOSURE, RING_WIDTH,
                                          draw_guard_ring, ring_bounds)
+from piers.tech.draw import Drawing
 from piers.tech.gds import TRANSFORMS
 
 NMOS = "sg13_lv_nmos"
@@ -89,20 +90,7 @@ def track_index(channel, net):
     return None
 
 
-class _Drawing:
-    def __init__(self, design, tech):
-        self.design = design
-        self.vias = {name: tech.via_template(name) for name in ("via1", "via2")}
-
-    def rect(self, x0, y0, x1, y1, layer, net=None):
-        self.design.append(Rect(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]),
-                                layer=[layer, "drawing"], netname=net))
-
-    def via(self, name, x, y):
-        instance = self.vias[name].generate()
-        instance.xy = np.array([x, y])
-        self.design.append(instance)
-
+class _Drawing(Drawing):
     def vertical(self, x, y0, y1, layer, net=None):
         low, high = min(y0, y1), max(y0, y1)
         self.rect(x - WIRE // 2, low - PAD // 2, x + WIRE // 2, high + PAD // 2, layer, net)
@@ -110,11 +98,6 @@ class _Drawing:
     def horizontal(self, y, x0, x1, layer, net=None):
         low, high = min(x0, x1), max(x0, x1)
         self.rect(low - PAD // 2, y - WIRE // 2, high + PAD // 2, y + WIRE // 2, layer, net)
-
-    def pin(self, name, box, layer):
-        (x0, y0), (x1, y1) = np.asarray(box).tolist()
-        self.design.append(Pin(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]),
-                               layer=[layer, "pin"], netname=name, name=name))
 
 
 def _box(xy):

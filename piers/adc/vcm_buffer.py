@@ -2,11 +2,11 @@
 
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
 
 from piers import tech as sg13
 from piers.primitives.guard_ring import (CONTENT_CLEARANCE, NWELL_ENCLOSURE, PSD_ENCLOSURE, RING_WIDTH,
                                          draw_guard_ring, ring_bounds)
+from piers.tech.draw import Drawing
 
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
@@ -75,23 +75,21 @@ class BufferError(ValueError):
     """The VCM buffer cannot be drawn cleanly as placed."""
 
 
-class _Drawing:
+class _Drawing(Drawing):
+    """Drawing that keeps the Metal2 and Metal3 shapes with their nets for a spacing check."""
+
     def __init__(self, design, tech):
-        self.design = design
-        self.vias = {name: tech.via_template(name) for name in ("via1", "via2")}
+        super().__init__(design, tech)
         self.shapes = {"Metal2": [], "Metal3": []}
 
     def rect(self, x0, y0, x1, y1, layer, net=None):
-        box = (min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.design.append(Rect(xy=np.array([box[:2], box[2:]]), layer=[layer, "drawing"], netname=net))
+        box = super().rect(x0, y0, x1, y1, layer, net)
         if layer in self.shapes:
             self.shapes[layer].append((box, net))
         return box
 
     def via(self, name, x, y, net=None):
-        instance = self.vias[name].generate()
-        instance.xy = np.array([x, y])
-        self.design.append(instance)
+        super().via(name, x, y)
         half = PAD // 2
         for layer in (("Metal2",) if name == "via1" else ("Metal2", "Metal3")):
             self.shapes[layer].append(((x - half, y - half, x + half, y + half), net))
@@ -99,10 +97,6 @@ class _Drawing:
     def vertical(self, x, y0, y1, layer, net, width=PAD):
         low, high = min(y0, y1), max(y0, y1)
         return self.rect(x - width // 2, low - PAD // 2, x + width // 2, high + PAD // 2, layer, net)
-
-    def pin(self, name, box, layer):
-        x0, y0, x1, y1 = box
-        self.design.append(Pin(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "pin"], netname=name, name=name))
 
     def check_spacing(self):
         """Raise when two shapes of different nets on Metal2 or Metal3 stand closer than M2.b or M3.b."""

@@ -5,9 +5,9 @@ from laygo2.object.database import Design
 from laygo2.object.grid import CircularMapping as CM
 from laygo2.object.grid import CircularMappingArray as CMA
 from laygo2.object.grid import OneDimGrid, PlacementGrid, RoutingGrid
-from laygo2.object.physical import Pin, Rect
 
 from piers import tech as sg13
+from piers.tech import draw
 from piers.primitives.banks import bank_names, unit_counts
 
 MAX_BITS = 10
@@ -142,20 +142,9 @@ def _array_grid(tech, pitch, plate, slots, offsets):
     )
 
 
-def _rect(design, box, layer, net=None):
-    (x0, y0), (x1, y1) = box
-    rect = Rect(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]), layer=[layer, "drawing"], netname=net)
-    design.append(rect)
-    return rect
-
-
 def _vtrack(design, x, y0, y1, net):
     half = TRACK_WIDTH // 2
-    return _rect(design, [[x - half, min(y0, y1) - half], [x + half, max(y0, y1) + half]], "Metal3", net)
-
-
-def _pin(design, name, box, layer):
-    design.append(Pin(xy=np.array(box), layer=[layer, "pin"], netname=name, name=name))
+    return draw.rect(design, [[x - half, min(y0, y1) - half], [x + half, max(y0, y1) + half]], "Metal3", net)
 
 
 def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, top_exit=False, name=None, tech=None):
@@ -268,15 +257,15 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, top_exit=False, name=Non
                     place("via4", x, via_y(row + ring, k))
                 low, high = via_y(row + ring, 0), via_y(row + ring, len(offsets) - 1)
                 reach = max(PAD_WIDTH // 2, METAL4_BAR // 2 - (high - low) // 2)
-                _rect(design, [[x - PAD_WIDTH // 2, low - reach], [x + PAD_WIDTH // 2, high + reach]], "Metal4", net)
+                draw.rect(design, [[x - PAD_WIDTH // 2, low - reach], [x + PAD_WIDTH // 2, high + reach]], "Metal4", net)
             _vtrack(design, x, bus_y[net], via_y(max(units) + ring, len(offsets) - 1), net)
             place("via2", x, bus_y[net])
 
     # BUSES AND PORTS
     for net in order:
         y = bus_y[net]
-        _rect(design, [[bus_left, y - BUS_WIDTH // 2], [bus_right, y + BUS_WIDTH // 2]], "Metal2", net)
-        _pin(design, net, [[bus_left, y - BUS_WIDTH // 2], [bus_left + 2 * BUS_WIDTH, y + BUS_WIDTH // 2]], "Metal2")
+        draw.rect(design, [[bus_left, y - BUS_WIDTH // 2], [bus_right, y + BUS_WIDTH // 2]], "Metal2", net)
+        draw.pin(design, net, [[bus_left, y - BUS_WIDTH // 2], [bus_left + 2 * BUS_WIDTH, y + BUS_WIDTH // 2]], "Metal2")
 
     # SHIELD
     def gap(i, sites, axis):
@@ -292,21 +281,21 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, top_exit=False, name=Non
         gap_left, gap_right = gap(i, sites_x, 0)
         strip_left = left if i == 0 else gap_left - SHIELD_UNDER
         strip_right = right if i == sites_x else gap_right + SHIELD_PAST
-        _rect(design, [[strip_left, low], [strip_right, high]], "Metal4", "VSS")
+        draw.rect(design, [[strip_left, low], [strip_right, high]], "Metal4", "VSS")
     for j in range(sites_y + 1):
         gap_low, gap_high = gap(j, sites_y, 1)
-        _rect(design, [[left, gap_low - SHIELD_ROW], [right, gap_high + SHIELD_ROW]], "Metal4", "VSS")
+        draw.rect(design, [[left, gap_low - SHIELD_ROW], [right, gap_high + SHIELD_ROW]], "Metal4", "VSS")
 
     # TOP PLATE SHEET
     first = ring * pitch + METAL5_SKIRT
     last_x = (columns - 1 + ring) * pitch + METAL5_SKIRT + unit
     last_y = (rows - 1 + ring) * pitch + METAL5_SKIRT + unit
     sheet = [[first - SHEET_OVERHANG, first - SHEET_OVERHANG], [last_x + SHEET_OVERHANG, last_y + SHEET_OVERHANG]]
-    _rect(design, sheet, "TopMetal1", "TOP")
-    _pin(design, "TOP", sheet, "TopMetal1")
+    draw.rect(design, sheet, "TopMetal1", "TOP")
+    draw.pin(design, "TOP", sheet, "TopMetal1")
 
     if not dummy_ring:
-        _pin(design, "VSS", [[left, low], [left + 2 * BUS_WIDTH, low + 2 * BUS_WIDTH]], "Metal4")
+        draw.pin(design, "VSS", [[left, low], [left + 2 * BUS_WIDTH, low + 2 * BUS_WIDTH]], "Metal4")
     else:
         dummies = [(site_x, site_y) for site_x in range(sites_x) for site_y in range(sites_y)
                    if (site_x - ring, site_y - ring) not in grid_map and (site_x, site_y) not in exit_sites]
@@ -320,7 +309,7 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, top_exit=False, name=Non
         x0, y0, x1, y1 = frame_inner
         X0, Y0, X1, Y1 = frame_outer
         for box in ([[X0, Y0], [X1, y0]], [[X0, y1], [X1, Y1]], [[X0, y0], [x0, y1]], [[x1, y0], [X1, y1]]):
-            _rect(design, box, "Metal5", "VSS")
+            draw.rect(design, box, "Metal5", "VSS")
         for site_x in range(sites_x):
             place("via4", site_x * pitch + plate // 10 * 5, y0 - SHIELD_ROW // 2)
             place("via4", site_x * pitch + plate // 10 * 5, y1 + SHIELD_ROW // 2)
@@ -339,9 +328,9 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, top_exit=False, name=Non
             top_pieces = [[[X0, hole[3]], [centre - cut, Y1]], [[centre + cut, hole[3]], [X1, Y1]]]
         for box in ([[X0, Y0], [X1, hole[1]]], *top_pieces,
                     [[X0, hole[1]], [hole[0], hole[3]]], [[hole[2], hole[1]], [X1, hole[3]]]):
-            _rect(design, box, "TopMetal1", "VSS")
+            draw.rect(design, box, "TopMetal1", "VSS")
         if exit_box:
-            _rect(design, exit_box, "TopMetal1", "TOP")
+            draw.rect(design, exit_box, "TopMetal1", "TOP")
         reach = VMIM_SIZE // 2 + TM1_VMIM_ENCLOSURE
         for site_x, site_y in dummies:
             (mx0, my0, mx1, my1), (side_x, side_y) = dummy_mim(site_x, site_y)
@@ -359,7 +348,7 @@ def cc_cap_array(bits=10, unit_um=2.6, dummy_ring=True, top_exit=False, name=Non
             if top_exit and (x, y) == (middle_x, frame_y[1]):
                 continue
             place("topvia1", x, y)
-        _pin(design, "VSS", [[X0, Y0], [X0 + FRAME_WIDTH, Y0 + FRAME_WIDTH]], "Metal5")
+        draw.pin(design, "VSS", [[X0, Y0], [X0 + FRAME_WIDTH, Y0 + FRAME_WIDTH]], "Metal5")
 
     facts = {"bits": bits, "columns": columns, "rows": rows, "pitch": pitch, "unit": unit, "placement": grid_map,
              "counts": unit_counts(bits), "dummy_ring": dummy_ring, "slots": slots, "dummy_grow": grow,

@@ -3,9 +3,9 @@
 import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.grid import OneDimGrid, PlacementGrid
-from laygo2.object.physical import Pin, Rect
 
 from piers import tech as sg13
+from piers.tech import draw
 from piers.primitives.guard_ring import PSD_ENCLOSURE, RING_WIDTH, draw_guard_ring, ring_box
 
 MODEL = "sg13_lv_nmos"
@@ -35,16 +35,6 @@ def units(fingers, pattern):
     if pattern == "ABBA" and count % 2:
         raise PairError(f"a common-centroid row needs a multiple of 4 fingers per device, not {fingers}")
     return (pattern * count)[:2 * count]
-
-
-def _rect(design, box, layer, net=None):
-    (x0, y0), (x1, y1) = box
-    design.append(Rect(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]),
-                       layer=[layer, "drawing"], netname=net))
-
-
-def _pin(design, name, xy, layer):
-    design.append(Pin(xy=np.array(xy), layer=[layer, "pin"], netname=name, name=name))
 
 
 def _span(boxes):
@@ -99,7 +89,7 @@ def diff_pair(w=4.0, l=0.5, fingers=8, dummies=2, pattern="ABAB", name="diff_pai
     for device, net in (("A", "G1"), ("B", "G2")):
         straps = [instance.pins["G"].xy for instance, kind in zip(placed, sequence) if kind == device]
         gate_straps[net] = _span(straps)
-        _rect(design, gate_straps[net], "Metal1", net)
+        draw.rect(design, gate_straps[net], "Metal1", net)
 
     # SOURCE AND DRAIN STRAPS
     columns = []
@@ -114,7 +104,7 @@ def diff_pair(w=4.0, l=0.5, fingers=8, dummies=2, pattern="ABAB", name="diff_pai
     metal2 = {}
     for net, y in track.items():
         metal2[net] = [[x_first - VIA_PAD // 2, y - STRAP_WIDTH // 2], [x_last + VIA_PAD // 2, y + STRAP_WIDTH // 2]]
-        _rect(design, metal2[net], "Metal2", net)
+        draw.rect(design, metal2[net], "Metal2", net)
     via = tech.via_template("via1")
     for xy, net in columns:
         instance = via.generate()
@@ -141,14 +131,14 @@ def diff_pair(w=4.0, l=0.5, fingers=8, dummies=2, pattern="ABAB", name="diff_pai
         bottom = int(min(pins[key].xy[0][1] for key in pins if key != "G"))
         x0, x1 = min(min(x) for x in columns_x), max(max(x) for x in columns_x)
         ties[instance.name] = [[min(x0, ring_x), strap[0][1]], [max(x1, ring_x), bottom + TIE_OVERLAP]]
-        _rect(design, ties[instance.name], "Metal1", "VSS")
+        draw.rect(design, ties[instance.name], "Metal1", "VSS")
 
     # PORTS
     for net in ("G1", "G2"):
-        _pin(design, net, gate_straps[net], "Metal1")
+        draw.pin(design, net, gate_straps[net], "Metal1")
     for net, box_xy in metal2.items():
-        _pin(design, net, box_xy, "Metal2")
-    _pin(design, "VSS", ties["DL"], "Metal1")
+        draw.pin(design, net, box_xy, "Metal2")
+    draw.pin(design, "VSS", ties["DL"], "Metal1")
 
     facts = {"w": finger, "l": sg13.nm(l), "fingers": fingers, "dummies": dummies, "pattern": pattern,
              "sequence": sequence, "column_pitch": column_pitch, "ring_box": box}

@@ -2,9 +2,9 @@
 
 import numpy as np
 from laygo2.object.database import Design
-from laygo2.object.physical import Pin, Rect
 
 from piers import tech as sg13
+from piers.tech import draw
 
 KINDS = {"ptap": "VSS", "ntap": "VDD"}
 
@@ -89,11 +89,6 @@ def contacts(box, kind="ptap"):
     return [(x, y, x + CONT_SIZE, y + CONT_SIZE) for x, y in cuts]
 
 
-def _rect(design, box, layer, net):
-    x0, y0, x1, y1 = box
-    design.append(Rect(xy=np.array([[x0, y0], [x1, y1]]), layer=[layer, "drawing"], netname=net))
-
-
 def draw_guard_ring(design, box, kind="ptap", net=None):
     """Draw a closed tap ring around box ([[x0, y0], [x1, y1]] in nm) into a laygo2 Design.
 
@@ -104,15 +99,15 @@ def draw_guard_ring(design, box, kind="ptap", net=None):
     net = net or KINDS.get(kind)
     bounds = ring_bounds(box, kind)
     for side in _loop(bounds["inner"], bounds["outer"]):
-        _rect(design, side, "Activ", net)
-        _rect(design, side, "Metal1", net)
+        draw.rect(design, side, "Activ", net)
+        draw.rect(design, side, "Metal1", net)
     if kind == "ptap":
         for side in _loop(tuple(np.array(box).reshape(4)), bounds["bound"]):
-            _rect(design, side, "pSD", net)
+            draw.rect(design, side, "pSD", net)
     else:
-        _rect(design, bounds["bound"], "NWell", net)
+        draw.rect(design, bounds["bound"], "NWell", net)
     for cut in contacts(box, kind):
-        _rect(design, cut, "Cont", net)
+        draw.rect(design, cut, "Cont", net)
     return bounds
 
 
@@ -142,7 +137,7 @@ def guard_ring(width=5.0, height=5.0, kind="ptap", name=None, tech=None):
 
     # LABELS
     for pin, port in (("D0", "D"), ("G", "G"), ("S0", "S")):
-        design.append(Pin(xy=device.pins[pin].xy, layer=["Metal1", "pin"], netname=port, name=port))
+        draw.pin(design, port, device.pins[pin].xy, "Metal1")
     bottom = _loop(bounds["inner"], bounds["outer"])[0]
-    design.append(Pin(xy=np.array(bottom).reshape(2, 2), layer=["Metal1", "pin"], netname=net, name=net))
+    draw.pin(design, net, bottom, "Metal1")
     return design, {"box": box, "kind": kind, "net": net, **bounds}

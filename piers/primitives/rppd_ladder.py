@@ -3,9 +3,9 @@
 import numpy as np
 from laygo2.object.database import Design
 from laygo2.object.grid import OneDimGrid, PlacementGrid
-from laygo2.object.physical import Pin, Rect
 
 from piers import tech as sg13
+from piers.tech import draw
 from piers.primitives.guard_ring import PSD_ENCLOSURE, RING_WIDTH, draw_guard_ring, ring_box
 
 # UNIT LIMITS (nm)
@@ -168,12 +168,6 @@ def unit_resistance(w=0.5, l=60.0, bends=7, space=0.18, sheet=SHEET_RESISTANCE):
     return sheet * squares + 2 * END_RESISTIVITY / (width * 1e-9)
 
 
-def _rect(design, box, layer, net=None):
-    (x0, y0), (x1, y1) = box
-    design.append(Rect(xy=np.array([[min(x0, x1), min(y0, y1)], [max(x0, x1), max(y0, y1)]]),
-                       layer=[layer, "drawing"], netname=net))
-
-
 def _check_drawn(tech, template):
     """Refuse a unit that the PCell stopped drawing half-way, which it only reports on the console."""
     cell = tech.bridge.layout.cell(template.cellname)
@@ -263,7 +257,7 @@ def rppd_ladder(units=12, taps=(2, 6, 10), w=0.5, l=60.0, bends=7, space=0.18, d
     track_y = {net: first_track + track * TRACK_PITCH for net, track in tracks.items()}
     channel_top = first_track + max([*tracks.values(), 0]) * TRACK_PITCH + VIA_PAD // 2
     for net, (x0, x1) in spans.items():
-        _rect(design, [[x0, track_y[net] - WIRE_WIDTH // 2], [x1, track_y[net] + WIRE_WIDTH // 2]], "Metal3", net)
+        draw.rect(design, [[x0, track_y[net] - WIRE_WIDTH // 2], [x1, track_y[net] + WIRE_WIDTH // 2]], "Metal3", net)
 
     # RING
     # laygo2's instance bbox drops the template's offset from its origin, so the row is measured here.
@@ -282,7 +276,7 @@ def rppd_ladder(units=12, taps=(2, 6, 10), w=0.5, l=60.0, bends=7, space=0.18, d
             if net in ports and index == 0:
                 top = port_top
                 port_stubs[net] = x
-            _rect(design, [[x - WIRE_WIDTH // 2, y - VIA_PAD // 2], [x + WIRE_WIDTH // 2, max(top, y + VIA_PAD // 2)]],
+            draw.rect(design, [[x - WIRE_WIDTH // 2, y - VIA_PAD // 2], [x + WIRE_WIDTH // 2, max(top, y + VIA_PAD // 2)]],
                   "Metal2", net)
             for template, via_y in ((via1, y), (via2, track_y.get(net))):
                 if via_y is not None:
@@ -296,16 +290,15 @@ def rppd_ladder(units=12, taps=(2, 6, 10), w=0.5, l=60.0, bends=7, space=0.18, d
         pads = [xy for instance in group for xy in (pin.xy for pin in instance.pins.values())]
         x0 = min([ring_x] + [int(xy[0][0]) for xy in pads])
         x1 = max([ring_x] + [int(xy[1][0]) for xy in pads])
-        _rect(design, [[x0, min(int(xy[0][1]) for xy in pads)], [x1, max(int(xy[1][1]) for xy in pads)]], "Metal1", "VSS")
+        draw.rect(design, [[x0, min(int(xy[0][1]) for xy in pads)], [x1, max(int(xy[1][1]) for xy in pads)]], "Metal1", "VSS")
 
     # PORTS
     outer_top = bounds["outer"][3]
     for net in ports:
         x = port_stubs[net]
-        design.append(Pin(xy=np.array([[x - WIRE_WIDTH // 2, outer_top], [x + WIRE_WIDTH // 2, port_top]]),
-                          layer=["Metal2", "pin"], netname=net, name=net))
+        draw.pin(design, net, (x - WIRE_WIDTH // 2, outer_top, x + WIRE_WIDTH // 2, port_top), "Metal2")
     bottom = bounds["outer"][0], bounds["outer"][1], bounds["outer"][2], bounds["inner"][1]
-    design.append(Pin(xy=np.array(bottom).reshape(2, 2), layer=["Metal1", "pin"], netname="VSS", name="VSS"))
+    draw.pin(design, "VSS", bottom, "Metal1")
 
     unit_ohm = unit_resistance(w, l, bends, space)
     cell_box = (bounds["bound"][0], bounds["bound"][1], bounds["bound"][2], port_top)

@@ -12,8 +12,8 @@ from laygo2.object.database import Design
 from laygo2.object.grid import CircularMapping as CM
 from laygo2.object.grid import CircularMappingArray as CMA
 from laygo2.object.grid import OneDimGrid, RoutingGrid
-from laygo2.object.physical import Pin
 
+from . import draw
 from .layers import TechError
 
 SITE = 480
@@ -572,12 +572,7 @@ class Block:
     # DRAWING
     def _emit(self, design, accesses, segments, stubs, vias, trunks):
         tech = self.tech
-        templates = {name: tech.via_template(name) for name in ("via1_v", "via1_h", "via2_s", "via3_s", "via4_s")}
-
-        def via(name, x, y):
-            instance = templates[name].generate()
-            instance.xy = np.array([x, y])
-            design.append(instance)
+        via = draw.Drawing(design, tech).via
 
         for found in accesses.values():
             for access in found:
@@ -652,8 +647,7 @@ class Block:
                 if side in ("left", "right") and net in self.upper:
                     y = row * ROW + SPINE_OFFSET
                     x0, x1 = (0, PIN_LENGTH) if side == "left" else (self.width - PIN_LENGTH, self.width)
-                    design.append(Pin(xy=np.array([[x0, y - WIRE // 2], [x1, y + WIRE // 2]]),
-                                      layer=["Metal5", "pin"], netname=net, name=f"{net}_{side}_{row}"))
+                    draw.pin(design, f"{net}_{side}_{row}", (x0, y - WIRE // 2, x1, y + WIRE // 2), "Metal5", net)
                 elif side in ("left", "right"):
                     if net in self.exits and self.exits[net][:2] == (row, side):
                         track = self.exits[net][2]
@@ -661,11 +655,9 @@ class Block:
                         track = self.track_of[net, row]
                     y = track_y(row, track)
                     x0, x1 = (0, PIN_LENGTH) if side == "left" else (self.width - PIN_LENGTH, self.width)
-                    design.append(Pin(xy=np.array([[x0, y - WIRE // 2], [x1, y + WIRE // 2]]),
-                                      layer=["Metal3", "pin"], netname=net, name=f"{net}_{side}_{row}"))
+                    draw.pin(design, f"{net}_{side}_{row}", (x0, y - WIRE // 2, x1, y + WIRE // 2), "Metal3", net)
                 else:
                     x = trunk_x(trunks[net][0])
                     y0, y1 = (0, PIN_LENGTH) if side == "bottom" else (self.height - PIN_LENGTH, self.height)
-                    design.append(Pin(xy=np.array([[x - WIRE // 2, y0], [x + WIRE // 2, y1]]),
-                                      layer=["Metal4", "pin"], netname=net, name=f"{net}_{side}"))
+                    draw.pin(design, f"{net}_{side}", (x - WIRE // 2, y0, x + WIRE // 2, y1), "Metal4", net)
         return design

@@ -412,46 +412,62 @@ Faults
 
    * - Fault
      - Patch
-     - Result at commit 6ca9370
+     - Result
    * - input pair shrunk to 2 fingers a side
      - ``tests/faults/comparator_pair_shrunk.patch``
-     - caught by the noise row, 0.369 LSB at ss_hot, two corners over 0.3 LSB
+     - caught by the noise row, 0.369 LSB at ss_hot, two corners over 0.3 LSB (commit 6ca9370)
    * - tail shrunk to a quarter
      - ``tests/faults/comparator_tail_shrunk.patch``
-     - listed miss, 0.156 LSB at ss_hot, no ``[[fault]]`` entry
+     - listed miss, 0.156 LSB at ss_hot, no ``[[fault]]`` entry (commit 6ca9370)
+   * - tail at the kit's 0.13 um minimum length, 1 um wide
+     - ``tests/faults/comparator_tail_short.patch``
+     - listed miss, 0.190 LSB at ss_hot, no ``[[fault]]`` entry (commit c3c2e6a)
 
 The tail was run at three widths with the noise bench on extracted netlists (``signoff sim
-signoff/sar_adc.toml noise`` in clones of commit 6ca9370 with the tail and its schematic changed):
+signoff/sar_adc.toml noise`` in clones of commit 6ca9370 with the tail and its schematic changed),
+all at 0.5 um length, and at its 1 um width with the kit's minimum length (``signoff sim
+signoff/sar_adc.toml noise -j 3`` in a clone of commit c3c2e6a with
+``tests/faults/comparator_tail_short.patch`` applied, beside the same run unpatched):
 
 .. list-table::
    :header-rows: 1
 
-   * - Tail (um)
+   * - Tail W / L (um)
      - tt
      - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
-   * - 1
+   * - 1 / 0.5
      - 0.153
      - 0.123
      - 0.182
      - 0.118
      - 0.171
-   * - 0.5
+   * - 0.5 / 0.5
      - 0.138
      - 0.112
      - 0.166
      - 0.106
      - 0.155
-   * - 0.25
+   * - 0.25 / 0.5
      - 0.127
      - 0.105
      - 0.156
      - 0.096
      - 0.148
+   * - 1 / 0.13
+     - 0.161
+     - 0.125
+     - 0.190
+     - 0.120
+     - 0.180
 
-The noise falls at every corner as the tail shrinks, as the first-order analysis predicts. The
-comparator is not made noisier to catch it. The patch stays, and
-``tests/test_comparator_faults.py`` runs it on the schematic as an expected failure, so the miss is
-printed by every test run. ``unbuilt:fault/comparator_tail_shrunk`` stays in ``signoff/pending``.
+The noise falls at every corner as the tail shrinks, as the first-order analysis predicts. The short
+tail draws about 1.7 times the current at tt and lowers gm/I of the pair from 18.6 /V to 15.5 /V
+(``trnoise.operating`` on the schematic), and the noise rises by only 5 %, because it goes as
+1/sqrt(gm/I). Over a sixteen-fold range of tail strength the worst corner moves between 0.156 and
+0.190 LSB, well inside the 0.3 LSB row. The comparator is not made noisier to catch it. Both tail
+patches stay, and ``tests/test_comparator_faults.py`` runs each on the schematic as an expected
+failure, so the miss is printed by every test run. ``unbuilt:fault/comparator_tail_shrunk`` stays in
+``signoff/pending`` as an out-of-reach miss with the three attempts and the best figure, 0.190 LSB.

@@ -85,13 +85,17 @@ Findings
        it, so the fault fails only if ``.noise`` is integrated over a fixed window.
      - Bandwidth from the integration time of the same run. The tail patch stays, as a listed
        miss if it passes, and a second patch shrinks the input pair to cut C_P.
-     - Listed miss. The ``noise`` bench on extracted netlists at tail widths 1, 1/2 and 1/4 gives
-       0.182, 0.166 and 0.156 LSB at ss_hot (clones of commit 6ca9370, ``doc/comparator.rst``), so the
-       tail patch passes the row. It stays as ``tests/faults/comparator_tail_shrunk.patch`` with an
-       expected failure in ``tests/test_comparator_faults.py``, without a ``[[fault]]`` entry, and
-       ``unbuilt:fault/comparator_tail_shrunk`` stays pending. The pair patch fails the row at
-       0.369 LSB (``signoff run signoff/sar_adc.toml`` at commit 6ca9370). The S-curve was run on the
-       nominal comparator only, not on either patch
+     - Listed miss, out of reach after three attempts. The ``noise`` bench on extracted netlists
+       at tail widths 1, 1/2 and 1/4 (length 0.5 um) gives 0.182, 0.166 and 0.156 LSB at ss_hot
+       (clones of commit 6ca9370), and the tail at its 1 um width and the kit's 0.13 um minimum length
+       gives 0.190 LSB at ss_hot, its worst corner, against 0.182 LSB unpatched (clones of commit
+       c3c2e6a, ``doc/comparator.rst``). No tail fault reaches the 0.3 LSB row, as the analysis
+       predicts. ``tests/faults/comparator_tail_shrunk.patch`` and
+       ``tests/faults/comparator_tail_short.patch`` stay, each with an expected failure in
+       ``tests/test_comparator_faults.py`` and without a ``[[fault]]`` entry, and
+       ``unbuilt:fault/comparator_tail_shrunk`` stays pending with the three attempts and the best
+       figure. The pair patch fails the row at 0.369 LSB (``signoff run signoff/sar_adc.toml`` at
+       commit 6ca9370). The S-curve was run on the nominal comparator only, not on any patch
    * - 7
      - The worst noise corner is ff_hot, not ss_hot
      - moderate

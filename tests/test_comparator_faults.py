@@ -32,3 +32,12 @@ def test_shrunk_pair_fails_the_noise_row_on_the_schematic(tmp_path):
                                        "the schematic against 0.203 LSB nominal) and the fault is not caught")
 def test_shrunk_tail_fails_the_noise_row_on_the_schematic(tmp_path):
     assert worst_noise(patched(tmp_path, "comparator_tail_shrunk.patch"), tmp_path / "runs") > NOISE_LIMIT
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a tail at the kit's 0.13 um minimum length, still 1 um wide, "
+                                       "draws about 1.7 times the current and lowers gm/I of the pair from 18.6 "
+                                       "to 15.5 /V at tt, but the noise goes as 1/sqrt(gm/I), so the worst corner "
+                                       "stays at 0.201 LSB (ss_hot, schematic) against 0.203 LSB nominal and the "
+                                       "fault is not caught")
+def test_short_tail_fails_the_noise_row_on_the_schematic(tmp_path):
+    assert worst_noise(patched(tmp_path, "comparator_tail_short.patch"), tmp_path / "runs") > NOISE_LIMIT

@@ -15,8 +15,10 @@ Vsmpb SMPB 0 PWL(0 0 2u 0 2.002u {vdd} 4.8u {vdd} 4.802u 0 8u 0 8.002u {vdd})
 Vbits BITS 0 PWL(0 0 5u 0 5.002u {vdd})
 Xdut VIN VCMT SMPT SMPB BITS BITS BITS BITS BITS BITS BITS BITS BITS BITS CLKC OUTP OUTN VDD VSS sar_core
 
+* The 10 ns print step is also the largest time step. At tt and ss_cold it gives the top-plate error
+* of a 2 ns step within 0.02 mV in half the time.
 .control
-tran 2n 10.5u
+tran 10n 10.5u
 meas tran top_up find v(xdut.top) at=4.5u
 meas tran top_down find v(xdut.top) at=10.5u
 meas tran vdd_up find v(VDD) at=4.5u

@@ -119,6 +119,12 @@ Benches
 ``signoff sim signoff/sar_adc.toml droop --schematic`` left the driver outputs and the bottom plates
 at ss_cold about 1 mV off their rails, relaxing over microseconds, and read a drift of 1.25 LSB. The
 same deck with the tighter option, run by hand, read 0.007 LSB.
+Their print steps, which are also the largest time steps, are 10 ns for ``vcm_settling`` and 25 ns for
+``droop``. On the extracted core of commit 878ec0b (``signoff sim`` with a probe configuration
+holding both decks), ``vcm_settling`` at 10 ns against 2 ns read a top-plate error of 17.585 mV
+against 17.601 mV at ss_cold and 0.054 mV against 0.056 mV at tt, and TOP minus HOLD within 3 uV, in
+20 s against 54 s at ss_cold. ``droop`` at 25 ns against 10 ns read 0.5748 LSB against 0.5746 LSB at
+ff_hot in 17 s against 33 s.
 The ``linearity`` bench keeps the default, because its readings are differences taken 200 ns apart.
 On the extracted netlist of commit ec9292b its weights agreed within 0.012 units between a 1 ns and a
 10 ns step at tt, and within 0.001 units between ``reltol`` of 1e-4 and 1e-5 at ff_hot (runs of the

@@ -5,7 +5,7 @@ INSTALLED := $(VENV)/installed
 BUILD := build
 LAYOUTS := $(BUILD)/gds/built
 SOURCES := $(shell find piers -name '*.py')
-CONFIGS := signoff/primitives.toml signoff/sar_adc.toml
+CONFIGS := signoff/primitives.toml signoff/sar_adc.toml signoff/corners_skew.toml
 RING_CELLS ?= diff_pair diff_pair_w1p29_l0p13_nf2 diff_pair_w2_l1_nf4_cc diff_pair_w8_l0p35_nf12_cc strongarm strongarm_nf4_t2 strongarm_w2_l1_nf2
 
 # Bench commands under signoff call python3, which must be the environment's.

@@ -86,6 +86,15 @@ of a subclass of ``Drawing``.
        stubs and lanes, the Metal3 channel tracks, the supply straps, the ptap ring and the three
        ntap rings (VDD, M and VCM) are laygo2 rectangles. Only its leaf cells (MOS templates and
        vias, below) are drawn with ``klayout.db``
+   * - ``vcm_servo``
+     - ``piers/adc/vcm_servo.py`` (no parameters, ``doc/vcm_buffer.rst``)
+     - ``netlists/vcm_servo.spice``
+     - laygo2: the 9 devices are MOS template instances in two rows, each row a line of rings (ptap
+       VSS and ntap VDD below, ntap LB and ntap VDD above) with one channel of Metal3 tracks between
+       them, and the three capacitors are ``cap_cmim`` PCell template instances over the rows and
+       over the buffer below. Vias are instances. Stubs, tracks, straps, rings, the Metal4 pins and
+       the TopMetal1 straps to the plates' landings are laygo2 rectangles. The cell is as wide as
+       ``vcm_buffer`` and stands over it in ``sar_core``
    * - ``bit_switches``
      - ``piers/adc/bit_switches.py`` (no size parameters, ``doc/bit_switches.rst``)
      - ``netlists/bit_switches.spice``
@@ -97,9 +106,9 @@ of a subclass of ``Drawing``.
    * - ``sar_core``
      - ``piers/adc/sar_core.py`` (no parameters, ``doc/sar_core.rst``)
      - ``netlists/sar_core.spice``, with ``cc_cap_array_10b_exit.spice``, ``bit_switches.spice``,
-       ``vcm_buffer.spice``, ``rppd_ladder.spice`` and ``strongarm.spice`` by ``.include``
+       ``vcm_buffer.spice``, ``vcm_servo.spice``, ``rppd_ladder.spice`` and ``strongarm.spice`` by ``.include``
      - laygo2: the designs of ``cc_cap_array`` (with ``top_exit``), ``bit_switches``,
-       ``vcm_buffer``, ``strongarm`` and ``rppd_ladder`` are copied in at fixed offsets, and the hold
+       ``vcm_buffer``, ``vcm_servo``, ``strongarm`` and ``rppd_ladder`` are copied in at fixed offsets, and the hold
        capacitor is three ``cap_cmim`` PCell template instances, two over the ladder and one over the
        comparator, joined on TopMetal1. Vias are instances. The bank channel, the
        TOP and HOLD routes, the bias taps, the supply rails and trunks are laygo2 rectangles, and the

@@ -7,8 +7,10 @@ and the test or run that covers it. The blocks built so far are the capacitor ar
 pair with its ``offset`` bench and the rppd ladder with its ``ladder`` bench, all signed off by
 ``signoff run signoff/primitives.toml``. In ``signoff run signoff/sar_adc.toml`` stand the
 comparator ``strongarm`` with its ``noise`` and ``decision`` benches, and the ADC core ``sar_core``
-with its ``linearity``, ``vcm_settling``, ``droop`` and ``threshold`` benches, and the SAR logic ``sar_logic`` with
-its ``logic``, ``logic_corners`` and ``logic_restart`` benches.
+with its ``linearity``, ``vcm_settling``, ``droop``, ``vcm_wake`` and ``threshold`` benches, and the SAR logic
+``sar_logic`` with its ``logic``, ``logic_corners`` and ``logic_restart`` benches. ``signoff run
+signoff/corners_skew.toml`` runs ``vcm_settling``, ``droop`` and ``vcm_wake`` on ``sar_core`` at the
+skewed process corners.
 Where a test is not built yet, the table names the bench or pending row that will carry it. A fault
 that does not fail on its copy is also recorded here as a listed miss.
 
@@ -399,6 +401,17 @@ Found while building
      - None yet. A latch layout that keeps the output columns away from LN and LP would remove it.
        The spread is inside its 0.2 LSB row at every corner.
      - ``threshold_spread`` at every corner
+   * - 23
+     - The top plate sat 15 mV to 31 mV off VDD/2 at the sf and fs corners, at both temperature
+       and supply ends, on the extracted core of commit c567835: the follower rests where its NMOS
+       and PMOS currents balance, and the divider holds GN + GP = VDD, so VCM moves by half the
+       difference of the two thresholds. Seven of the eight skewed corners missed the 20 mV row.
+     - ``vcm_servo``: the divider between two equal PMOS diodes, the chain fed by a copy of the
+       divider current and sunk by an NMOS that a PMOS-input amplifier drives until VCM equals
+       VCMT (``doc/vcm_buffer.rst``, Servo).
+     - ``signoff run signoff/corners_skew.toml``: ``top_plate_error`` 4.7 mV to 11.6 mV at the
+       eight skewed corners on the working tree of this change, ``top_hold_error``, ``droop`` and
+       ``vcm_wake`` beside it
 
 Review of the top level
 -----------------------
@@ -445,10 +458,81 @@ review.
        corners of the limits file never show it.
      - A configuration of the skewed corners runs ``vcm_settling`` and ``droop`` in CI, and the
        follower's balance is mended.
-     - carried by issue 15, not built yet
+     - built: ``vcm_servo`` holds VCM at VCMT, and ``signoff/corners_skew.toml`` runs the eight
+       skewed corners (finding 23 above)
    * - 20
      - Six transistor-level conversions at five corners, run again under a fault, do not fit the CI
        budget, and a budget stated for eight cores does not protect a two-core machine.
      - ``make check`` spends at most 100 core-minutes, the conversion bench is timed at one corner
        before its rows are added, and a timed run limited to two cores is recorded.
      - carried by issue 16 (``doc/flow_times.rst``)
+
+
+Review of the VCM servo
+-----------------------
+
+The servo changes the VCM buffer's architecture, so before it was drawn one fresh review read only
+the specification and the plan of the servo (the first sizing: tail MAT 1 um / 8 um, pair bodies on
+T, Miller capacitor 3.05 pF, hold capacitors 0.49 pF) and ran small ngspice decks of its own with a
+stand-in for ``vcm_buffer``. The built servo differs from that plan where the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 32 22
+
+   * - No.
+     - Case
+     - Severity
+     - What was done
+     - Where it stands
+   * - 1
+     - After a fast VDD ramp from 0 V the slow loop left the top plate more than 20 mV off for
+       133 us at ss_cold (73 us at fs_cold, 12 us at tt) in the review's decks, and nothing checked
+       start-up.
+     - serious
+     - Miller capacitor halved to 1.57 pF and the tail doubled (MAT 1 um / 4 um); a ``vcm_wake``
+       bench with a project row of 60 us. On the schematic the worst corner wakes at 34.5 us
+       (``doc/vcm_buffer.rst``, Start-up). No start-up preset was built.
+     - ``vcm_wake`` at ss_hot and at fs, 85 degC, 1.08 V on the extracted core. A slow ramp was not
+       run
+   * - 2
+     - Duty-cycling the buffer and divider outside sampling, the supply lever of the plan, would
+       restart this slow loop in every conversion.
+     - moderate
+     - Not done: the servo stays on within a burst of conversions. It also lowers the current of
+       buffer and divider (1.42 uA against 2.16 uA for the idle core at tt, 3.63 against 5.72 at
+       ff_hot, schematic), so the lever is less needed.
+     - ``doc/vcm_buffer.rst``, Supply current
+   * - 3
+     - Headroom at the cold end: GP, the drain of MNS, sat near 41 mV at ss_cold in the review's
+       decks, so MNS is in triode and the loop gain falls.
+     - moderate
+     - Not changed. The skewed and standard corners meet the rows on the extracted core, and 250 us
+       into an idle window with the switches open VCM sits 0.71 mV from VCMT at ss_cold and 4.8 mV
+       at ff_hot (schematic, ``signoff sim`` of a probe deck).
+     - ``vcm_settling`` at 13 corners. GP, NS and the loop gain are not printed
+   * - 4
+     - The amplifier's input gate kicks VCMT by up to 0.46 V during sampling, outside the front-end
+       buffer's input range, and closes a loop through the front end.
+     - moderate
+     - The pair's bodies moved from T to VDD: 32 mV to 52 mV peak to peak on the schematic, and
+       VCMT within 0.066 mV of VDD/2 at the sampling edges (``doc/vcm_buffer.rst``, Servo).
+     - Not in CI; the front end's ``readout`` bench is not built (``unbuilt:bench/readout``)
+   * - 5
+     - Mismatch was checked at tt with 20 samples only, and MPT and MPB, which set VCMT, sit at
+       opposite ends of the ladder.
+     - minor
+     - MPT and MPB are drawn as equal devices in the servo's upper row, side by side in their two
+       rings. No mismatch run of the built servo was made.
+     - open: no mismatch row on ``top_plate_error``
+   * - 6
+     - Sustained input patterns pump the servo by 1.5 mV to 2.7 mV at ss_cold.
+     - minor
+     - Not run on the built servo.
+     - open
+   * - 7
+     - The skewed-corner configuration is untimed against the 100 core-minutes of ``make check``.
+     - minor
+     - Its rows skip tt, which ``signoff/sar_adc.toml`` runs, and ``vcm_wake`` runs at one corner
+       in each configuration (``doc/flow_times.rst``).
+     - ``.ci/run``

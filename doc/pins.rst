@@ -42,9 +42,11 @@ sar_adc
      - ground
      -
 
-The tap belongs to the divider that biases the VCM buffer, and the offset correction relies on
-its ratio. ``VCMT`` must therefore not be loaded by more than the multiplexer switch of the front
-end, to avoid shifting VCM and the correction with it.
+The tap is the midpoint of the divider to which the VCM servo holds VCM, and the offset correction
+relies on its ratio. ``VCMT`` must therefore not be loaded by more than the multiplexer switch of the
+front end, to avoid shifting VCM and the correction with it. Inside ``sar_core`` it drives one gate
+of the servo amplifier and carries no DC current; the sampling kick reaches it as 32 mV to 52 mV
+peak to peak during the window and has left it by the sampling edges (``doc/vcm_buffer.rst``).
 
 sar_core
 --------

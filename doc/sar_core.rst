@@ -30,14 +30,16 @@ its switch equal the top plate and its switch, so the clock edge kicks both inpu
        and scaled with the unit count (B9 has 32 fingers), each bank with a NAND and a NOR driver,
        and BT on VSS outside sampling
    * - divider
-     - ``rppd_ladder``, 12 units of 246 kOhm, tapped at GP (2), VCMT (6) and GN (10). Because the
-       same current flows through the two outer sections, GN + GP = VDD and VCMT is VDD/2 by the
-       ratio alone
+     - ``rppd_ladder``, 12 units of 246 kOhm between two equal PMOS diodes of ``vcm_servo`` (MPT from
+       VDD to N12, MPB from N0 to VSS), tapped at VCMT (6). The equal diode drops keep VCMT at VDD/2;
+       taps 2 and 10 are left open
    * - buffer
-     - class-AB source follower: diodes MN1 and MP1 across GN and GP set the current of the followers
-       MN2 and MP2 (1:5, ``doc/vcm_buffer.rst``). The PMOS bodies sit on their sources, which brings
-       VSG near VGS of the NMOS. After a full-scale step the top plate lands within 17.6 mV of VDD/2
-       at every corner (``top_plate_error`` below)
+     - class-AB source follower: diodes MN1 and MP1 between GN and GP set the current of the followers
+       MN2 and MP2 (1:5, ``doc/vcm_buffer.rst``)
+   * - servo
+     - ``vcm_servo``: MPS feeds the chain from GN with a copy of the ladder current, and a PMOS-input
+       amplifier comparing VCM with VCMT drives the chain's sink MNS from GP, so VCM rests at VCMT
+       at every process corner (``doc/vcm_buffer.rst``, Servo)
    * - top-plate and hold switches
      - ``vcm_buffer``: NMOS 1.5 um / 0.13 um and PMOS 8 um / 0.5 um, the same for the top plate and
        for the hold capacitor
@@ -144,70 +146,87 @@ corners without mismatch.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 32 32
+   :widths: 19 11 24 24 22
 
    * - Row
      - Limit
      - Worst at fc34d38
      - Worst at 2f7ab05
+     - Worst with the servo
    * - ``dnl`` (40 samples)
      - 0.5 LSB
      - 0.281 LSB, tt sample 5
      - 0.313 LSB, tt sample 20
+     - 0.328 LSB, tt sample 37
    * - ``inl`` (40 samples)
      - 1 LSB
      - 0.156 LSB, tt sample 5
      - 0.172 LSB, tt sample 20
+     - 0.203 LSB, tt sample 37
    * - ``enob`` (40 samples)
      - 9.0 bit
      - 9.342 bit, tt sample 26
      - 9.357 bit, tt sample 39
+     - 9.360 bit, tt sample 23
    * - ``dnl_corners``
      - 0.5 LSB
      - 0.203 LSB, ff_hot
+     - 0.188 LSB, ff_hot
      - 0.188 LSB, ff_hot
    * - ``inl_corners``
      - 1 LSB
      - 0.109 LSB, ff_hot
      - 0.094 LSB, ff_hot
+     - 0.094 LSB, ff_hot
    * - ``enob_corners``
      - 9.0 bit
      - 9.379 bit, ff_hot
      - 9.393 bit, ff_hot
+     - 9.393 bit, ff_hot
    * - ``attenuation``
      - 0.9 or more
+     - 0.984, ff_hot
      - 0.984, ff_hot
      - 0.984, ff_hot
    * - ``attenuation_mc``
      - 0.9 or more
      - 0.986, tt sample 26
      - 0.986, tt sample 34
+     - 0.986, tt sample 29
    * - ``weight_error``
      - 0.1 units
      - 0.030 units, tt
+     - 0.031 units, tt
      - 0.031 units, tt
    * - ``top_plate_error``
      - 20 mV
      - 10.8 mV, ss_cold
      - 17.6 mV, ss_cold
+     - 10.1 mV, ff_hot
    * - ``top_hold_error``
      - 0.25 mV
      - 0.221 mV, ss_cold
      - 0.0036 mV, ss_cold
+     - 0.0054 mV, ss_cold
    * - ``droop``
      - 1 LSB
      - 0.576 LSB, ff_hot
      - 0.575 LSB, ff_hot
+     - 0.588 LSB, ff_hot
    * - ``threshold_spread``
      - 0.2 LSB
      - no bench yet (3.88 LSB at ff_cold on the core of commit 3a6e9ba, ``doc/comparator.rst``)
      - 0.116 LSB, ss_hot
+     - 0.122 LSB, ss_hot
 
 The hold capacitor and its switch now match the top plate's, so TOP and HOLD leave VCM together and
 ``top_hold_error`` fell from 0.221 mV to 3.6 uV. ``vcm_settling`` prints that figure with
 ``as_printed`` in ``signoff/sar_adc.toml``, because signoff would otherwise take so small a value in
 mV for one printed without its prefix. ``top_plate_error`` rose to 17.6 mV at ss_cold, because the
-followers settle twice the capacitance (``doc/vcm_buffer.rst``).
+followers settle twice the capacitance (``doc/vcm_buffer.rst``). With the servo, what is left at the
+sampling edge is the kick that the slow loop has not yet removed, 4.4 mV to 10.1 mV over the five
+corners; the last column is ``signoff run signoff/sar_adc.toml`` on the working tree of this change
+(parent c567835). Its ``vcm_wake`` row reads 24.5 us at ss_hot.
 
 The weights at tt read 511.97, 256.02, 128.01, 64.004, 31.996, 16.001, 8.001, 4.001, 1.9998 and
 0.9998 units for B9 to B0, and 0.9975 units for BT, against the unit counts. This is the comparison by
@@ -263,10 +282,22 @@ Metal3 pins rise to those tracks, so no net crosses another on one layer. Over t
 strap drops through a via stack to Metal3 and feeds the buffer's top-plate switch and the comparator's
 INP. The ladder stands left of the buffer, under two plates of the hold capacitor, and the third
 plate stands over the comparator. A TopMetal1 strap over the plates joins them to the HOLD via stack
-beside the third. The plates take Metal5 over the ladder, so its N12 end drops to the VDD rail on
-Metal4, and each plate ties to VSS through a Via4 on a stack of the ladder's ring. VSS runs on Metal4
-and VDD on Metal5, in two trunks left of the cell and in rails under the top blocks, and the VSS trunk
-also ties the array's Metal4 shield.
+beside the third. Each plate ties to VSS through a Via4 on a stack of the ladder's ring. VSS runs on
+Metal4 and VDD on Metal5, in two trunks left of the cell and in rails under the top blocks, and the
+VSS trunk also ties the array's Metal4 shield.
+
+The VCM servo stands 1 um over the buffer, in the buffer's x frame and as wide. The buffer's GP and
+GN top pins cross the gap to the servo's bottom pins on Metal4, and a Metal4 drop with a Via3 takes
+VCM from the buffer's channel track at x = 33 um of its frame. The ladder's N0 (LB), N6 (VCMT) and
+N12 (LT) rise on Metal2 above its pins to tracks that run right to the servo's top pins: LB and VCMT
+on Metal4, LT on Metal5 1 um above the hold plates. A track passes over the drops
+of the pins left of its own, so the pins must stand LB, VCMT, LT from the left, and the generator
+refuses another order. N2 and N10 are left open. SMPT leaves the buffer's top pin on Metal4, rises
+through the lane that the servo keeps free of Metal4 and is the SMPT port on the top edge of the
+cell. The servo's VSS strap takes Metal4 drops from the VSS rail, 1 um inside the buffer's supply
+drops and clear of the buffer's VDD stacks. Its VDD strap takes Metal4 risers from those stacks
+rather than Metal5 drops from the rail, because the servo's capacitor plates take Metal5 over the
+servo and the buffer.
 
 The comparator's gate straps are 0.26 um tall and lie 0.22 um from the pair's Metal2 straps, so the
 input vias are a Via1 cut and a Via2 cut on a 0.2 um Metal2 bar rather than via cells, whose pads
@@ -274,5 +305,8 @@ would overhang the strap.
 
 The cell is 46 475 um2 (bounding box, ``sar_core.area_um2`` of ``signoff run signoff/sar_adc.toml``
 at commit 9b9516a). The matched hold capacitor took no area, because its plates lie over the
-ladder and the comparator. The space left of the array, between the VSS trunk and the bank risers,
-is still empty, and the rest of the 0.1 mm2 area row is left for the SAR logic and the top level.
+ladder and the comparator, and neither did the servo, which stands between the buffer and the
+ladder's tracks (46 475 um2 again from ``signoff run --only drc,lvs,pex`` on a configuration with
+``sar_core`` alone, on the working tree of commit c567835 with the servo added). The space left of
+the array, between the VSS trunk and the bank risers, is still empty, and the rest of the 0.1 mm2
+area row is left for the SAR logic and the top level.

@@ -5,7 +5,9 @@ VCM buffer
 (MN2 and MP2) drives VCM, and the diodes MN1 and MP1 between GN and GP set its quiescent current
 at 1:5. Two inverters buffer SMPT into STN and ST, which drive the transmission gates from TOP and
 HOLD to VCM. The schematic is ``netlists/vcm_buffer.spice`` and the generator is
-``piers/adc/vcm_buffer.py``.
+``piers/adc/vcm_buffer.py``. ``vcm_servo`` (``netlists/vcm_servo.spice``,
+``piers/adc/vcm_servo.py``) drives GN and GP so that VCM rests at the divider's midpoint VCMT
+(Servo, below).
 
 .. list-table::
    :header-rows: 1
@@ -63,6 +65,195 @@ outside the repository, on the working tree of commit 9b9516a before the buffer 
 found that when the boost turned off, the gate charge of its devices kicked GP by 47 mV and,
 through the ladder, moved VCMT by 5 to 8 mV at the bottom-plate sampling edge, where the front end
 converts VCMT (``doc/design_review.rst``, finding 21). The boost was dropped.
+
+Servo
+-----
+
+Left alone, the follower rests where its NMOS and PMOS currents balance. With GN and GP on the taps
+N10 and N2 of the divider, GN + GP = VDD, so VCM sat at VDD/2 + (VSG of MP2 - VGS of MN2) / 2,
+and a skew between the NMOS and PMOS thresholds moved it. An operating point during sampling on the
+schematic of commit c3c2e6a (a deck run by hand outside the repository) gave VGS of MN2 0.321 V
+and VSG of MP2 0.259 V at sf, 85 degC and 1.32 V, so VCM sat 31 mV low, as the bench reads. The
+follower settled; the error was static.
+
+``vcm_servo`` sets the level of the follower chain instead, so that VCM equals VCMT, and a pair of
+one device type compares the two, which cancels the skew:
+
+- The divider runs from VDD through MPT, its twelve units and MPB to VSS. MPT and MPB are equal
+  PMOS diodes, each body on its source, so VCMT stays at VDD/2. Taps 2 and 10 are left open.
+- MPS copies the divider current from MPT into GN, the top of the chain MN1 and MP1.
+- MNS sinks the chain current out of GP. Its gate NS is the output of the servo amplifier, a PMOS
+  pair (MA1 on VCM, MA2 on VCMT) with an NMOS mirror load (MA3, MA4) and a tail MAT mirrored from
+  MPT. VCMT therefore takes a gate and no current.
+- XCC (1.57 pF, NS to GP) is the Miller capacitor of the loop. XCP (0.51 pF) and XCN (0.33 pF) hold
+  GP and GN to VSS, because the chain floats between two current sources and would otherwise follow
+  the sampling charge through the followers' gate capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Model
+     - W / L (um)
+     - Gate, source, drain
+   * - XMPT, XMPB
+     - ``sg13_lv_pmos``
+     - 16 / 8
+     - LT, VDD, LT and VSS, LB, VSS
+   * - XMPS
+     - ``sg13_lv_pmos``
+     - 8 / 4
+     - LT, VDD, GN
+   * - XMNS
+     - ``sg13_lv_nmos``
+     - 8 / 4
+     - NS, VSS, GP
+   * - XMAT
+     - ``sg13_lv_pmos``
+     - 1 / 4
+     - LT, VDD, T
+   * - XMA1, XMA2
+     - ``sg13_lv_pmos``, bodies on VDD
+     - 4 / 4
+     - VCM, T, DA and VCMT, T, NS
+   * - XMA3, XMA4
+     - ``sg13_lv_nmos``
+     - 0.5 / 5
+     - DA, VSS, DA and DA, VSS, NS
+   * - XCC, XCP, XCN
+     - ``cap_cmim``
+     - 31.4 x 33.3, 17.3 x 19.6, 11.3 x 19.6
+     - NS to GP, GP to VSS, GN to VSS
+
+A study on the schematic first put the pair's bodies on their common source T, as is usual, with a
+3.05 pF Miller capacitor. The Miller capacitor is 1.57 pF here, because the plates must fit over the
+servo and the buffer. With the bodies on T, the wells carried the sampling kick on VCM through MA2
+onto VCMT: 370 mV to 465 mV peak to peak during the window at the five corners (``signoff sim`` of a
+probe deck on the schematic of this change, with the bodies on T and the tail at half its final
+width). VCMT is the front end's reference, converted through its buffer, whose input range is
+0.42 V to 0.76 V. With the bodies on VDD, as built, the same deck reads 32 mV to 52 mV, and VCMT at
+the sampling edges within 0.066 mV of VDD/2, against up to 0.454 mV with the bodies on T. The tail
+was then doubled (MAT 1 um / 4 um) to speed the start-up below, which raised the worst top-plate
+error on the schematic from 7.4 mV to 11.5 mV.
+
+The figures below are ``top_plate_error`` (mV) from ``signoff run signoff/corners_skew.toml`` on the
+extracted ``sar_core``: before, on the core of commit c567835 with this configuration added; after,
+on the working tree of this change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - sf, -40 degC, 1.08 V
+     - -20.2
+     - 5.2
+   * - sf, -40 degC, 1.32 V
+     - -24.7
+     - 5.5
+   * - sf, 85 degC, 1.08 V
+     - -24.9
+     - 9.9
+   * - sf, 85 degC, 1.32 V
+     - -30.8
+     - 8.8
+   * - fs, -40 degC, 1.08 V
+     - +27.2
+     - 4.7
+   * - fs, -40 degC, 1.32 V
+     - +21.1
+     - 4.7
+   * - fs, 85 degC, 1.08 V
+     - +21.0
+     - 11.6
+   * - fs, 85 degC, 1.32 V
+     - +15.3
+     - 10.4
+
+Before, the sign of the error followed the skew and the up and down steps agreed within 2 mV, so
+the offset was static. After, what is left is the sampling kick that the slow loop has not yet
+removed at the edge. ``top_hold_error`` stays at 3.6 uV or less and ``droop`` at 0.35 LSB or less
+at these corners.
+
+Start-up
+--------
+
+The servo amplifier slews its Miller capacitor with a few nA of tail current, so after a cold start
+VCM takes some conversions to settle, where the divider and followers alone settled within the first
+sampling window. The
+``vcm_wake`` bench ramps VDD from 0 V in 1 us with every node discharged, then samples every 10 us
+with a full-scale step in each window, and prints the first sampling edge from which the top plate
+stays within 20 mV of VDD/2. The front end's readout keeps the second conversion of each input,
+about 70 us after the first, so the project row ``vcm_wake`` allows 60 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+     - worst skewed corner
+   * - schematic, core of commit c567835
+     - 4.5
+     - 4.5
+     - 4.5
+     - 4.5
+     - 4.5
+     - never within 20 mV at seven of eight
+   * - schematic, this change
+     - 14.5
+     - 24.5
+     - 24.5
+     - 14.5
+     - 24.5
+     - 34.5 (fs, 85 degC, 1.08 V)
+
+The times are in us (``signoff sim`` with probe configurations holding the bench, on the schematic).
+With the first sizing (tail at half, Miller capacitor at 3.05 pF) a review measured up to 133 us at
+ss_cold; with the tail at half and 1.57 pF the extracted core woke at 54.5 us at fs, 85 degC and
+1.08 V, too close to the row. The rows run on the extracted core at ss_hot
+(``signoff/sar_adc.toml``) and at fs, 85 degC, 1.08 V (``signoff/corners_skew.toml``) only,
+because each run costs about a core-minute. A slow VDD ramp was not run.
+
+Supply current
+--------------
+
+A transient of the schematic core with the switches open (SMPT low for 250 us, after a
+sampling window) reads the whole core's current from VDD. The figures are in uA, from ``signoff
+sim`` of a probe deck on the schematic of commit c567835 and of this change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 2.16
+     - 1.42
+   * - ss_cold
+     - 0.54
+     - 0.63
+   * - ss_hot
+     - 1.50
+     - 1.02
+   * - ff_cold
+     - 3.12
+     - 2.00
+   * - ff_hot
+     - 5.72
+     - 3.63
+
+The divider current falls, because the two diodes take part of the supply off the ladder (about
+90 nA at ss_cold, 175 nA at tt), and the followers carry five times the chain current, which is now
+a copy of the divider current rather than the result of the divider's voltage across two diodes.
+Note that a DC operating point of the core with CLKC low can leave the comparator's SR latch at its
+metastable point, where it draws about 20 uA at tt; a transient leaves it once an edge disturbs it,
+so these figures are read late in the idle window.
 
 Floorplan
 ---------
@@ -159,9 +350,17 @@ Sign-off
      - no violation
      - 12 devices and 8 ports match
      - 69.67 fF of wiring
+   * - ``vcm_servo`` in ``signoff run signoff/sar_adc.toml``, working tree of this change (parent
+       c567835)
+     - no violation
+     - 12 devices and 8 ports match
+     - 134.4 fF of wiring
 
 In the run at commit 9b9516a ``sar_core``, which contains the buffer, is clean in DRC and LVS
-(191 devices and 19 ports match, two more than at 98f4877 for the two added hold plates).
+(191 devices and 19 ports match, two more than at 98f4877 for the two added hold plates). With the
+servo it is clean again, with 203 devices and 19 ports, and its bounding box is unchanged at
+46 475 um2, because the servo stands between the buffer and the ladder's tracks and its plates
+lie over the servo and the buffer.
 
 The ``vcm_settling`` bench drives the extracted ``sar_core`` and measures the top plate and HOLD at
 the sampling edge after a full-scale step of either sign. The table gives the larger magnitude of the
@@ -204,6 +403,8 @@ commit 9b9516a (hold capacitor and switch equal to the top plate's, 1:5 follower
      - 9.18
      - 0.0001
 
-At ff_hot and ff_cold the figure is the static offset of the follower's balance, the same for both
-steps and both drawings. The leakage of the floating top plate during a conversion is held by the
-``droop`` row of ``doc/sar_core.rst``.
+At ff_hot and ff_cold the figure was the static offset of the follower's balance, the same for both
+steps and both drawings. With the servo the same run on the working tree of this change reads
+6.59, 8.50, 8.20, 4.43 and 10.07 mV for TOP from VDD/2 and at most 0.0054 mV for TOP minus HOLD at
+tt, ss_cold, ss_hot, ff_cold and ff_hot. The leakage of the floating top plate during a conversion
+is held by the ``droop`` row of ``doc/sar_core.rst``.

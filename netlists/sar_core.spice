@@ -4,6 +4,7 @@
 .include cc_cap_array_10b_exit.spice
 .include bit_switches.spice
 .include vcm_buffer.spice
+.include vcm_servo.spice
 .include strongarm.spice
 .include rppd_ladder.spice
 
@@ -12,8 +13,9 @@
 Xdac TOP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BT VSS cc_cap_array_10b_exit
 Xsw VIN SMPB BIT9 BIT8 BIT7 BIT6 BIT5 BIT4 BIT3 BIT2 BIT1 BIT0 B9 B8 B7 B6 B5 B4 B3 B2 B1 B0 BT VDD VSS
 + bit_switches
-* VCM divider taps GP, VCMT and GN, buffer and sampling switches
-Xdiv VSS GP VCMT GN VDD VSS rppd_ladder
+* VCM divider between the servo's end diodes, servo, buffer and sampling switches; taps N2 and N10 are unused
+Xdiv LB NC2 VCMT NC10 LT VSS rppd_ladder
+Xservo GN GP VCM VCMT LT LB VDD VSS vcm_servo
 Xbuf TOP HOLD SMPT GN GP VCM VDD VSS vcm_buffer
 * hold capacitor, as large as the top plate: two plates over the divider and one over the comparator
 XCH1 HOLD VSS cap_cmim w=47.5u l=69.3u m=1

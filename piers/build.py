@@ -11,6 +11,7 @@ from piers.adc.sar_core import sar_core
 from piers.adc.sar_logic import sar_logic
 from piers.adc.strongarm import strongarm
 from piers.adc.vcm_buffer import vcm_buffer
+from piers.adc.vcm_servo import vcm_servo
 from piers.primitives.cc_cap_array import cc_cap_array
 from piers.primitives.diff_pair import diff_pair
 from piers.primitives.guard_ring import guard_ring
@@ -71,6 +72,7 @@ COMPARATORS = {
 CELLS.update({name: functools.partial(strongarm, name=name, **params) for name, params in COMPARATORS.items()})
 CELLS.update({name: functools.partial(rppd_ladder, name=name, **params) for name, params in LADDERS.items()})
 CELLS["vcm_buffer"] = functools.partial(vcm_buffer, name="vcm_buffer")
+CELLS["vcm_servo"] = functools.partial(vcm_servo, name="vcm_servo")
 CELLS["bit_switches"] = functools.partial(bit_switches, name="bit_switches")
 CELLS["sar_core"] = functools.partial(sar_core, name="sar_core")
 CELLS["sar_logic"] = functools.partial(sar_logic, name="sar_logic")

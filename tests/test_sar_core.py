@@ -1,6 +1,7 @@
 import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from piers.adc import sar_core as core
@@ -45,6 +46,25 @@ def test_blocks_stand_clear_of_each_other(built):
     assert buffer[1] == comparator[1] == core.BLOCK_Y
 
 
+def test_servo_stands_on_the_buffer(built):
+    _, facts = built
+    buffer, servo = facts["buffer_box"], facts["servo_box"]
+    assert (servo[0], servo[2]) == (buffer[0], buffer[2])
+    assert servo[1] == buffer[3] + core.SERVO_GAP
+
+
+def test_smpt_port_is_on_the_top_edge_over_the_buffer_pin(built):
+    design, facts = built
+    pins = {pin.netname: pin for pin in design.pins.values()}
+    smpt = np.asarray(pins["SMPT"].xy)
+    assert pins["SMPT"].layer[0] == "Metal4"
+    top = max(np.asarray(rect.xy)[:, 1].max() for rect in design.rects.values())
+    assert smpt[:, 1].max() == top
+    buffer = facts["buffer_box"]
+    # the buffer's SMPT pin stands at x = 10.89 um in its own frame, whose left edge is at -1.65 um
+    assert smpt[:, 0].mean() == buffer[0] + 1650 + 10890
+
+
 def test_hold_capacitor_matches_the_top_plate():
     text = (ROOT / "netlists" / "sar_core.spice").read_text()
     sizes = [(float(w), float(l)) for w, l in re.findall(r"(?m)^XCH\d HOLD VSS cap_cmim w=([\d.]+)u l=([\d.]+)u", text)]
@@ -76,8 +96,8 @@ def test_hold_plate_past_the_buffer_is_refused(monkeypatch):
         core.sar_core(name="sar_core_wide_plates")
 
 
-def test_hold_plate_past_the_gn_track_is_refused(monkeypatch):
-    # the plates' Metal5 may reach 219.255 um, 1 um below the GN stack pad; 69.3 um tall they end at
+def test_hold_plate_past_the_lt_track_is_refused(monkeypatch):
+    # the plates' Metal5 may reach 219.255 um, 1 um below the LT stack pad; 69.3 um tall they end at
     # 219.25 um, and 10 nm taller at 219.26 um
     monkeypatch.setattr(core, "HOLD_PLATES", ((47.5, 69.31), (47.5, 69.31)))
     with pytest.raises(core.CoreError, match="hold plate 1"):
@@ -96,7 +116,23 @@ def test_top_via_stack_off_the_exit_strap_is_refused(monkeypatch):
         core.sar_core(name="sar_core_low_stack")
 
 
-def test_hold_stack_on_the_gn_drop_is_refused(monkeypatch):
-    monkeypatch.setattr(core, "HOLD_VIA_X_GAP", 4300)
+def test_hold_stack_on_the_servo_is_refused(monkeypatch):
+    # the stack's 1.64 um landing may start at the servo's right edge, 102.485 um; 2.4 um left of the
+    # hold plate it starts at 102.78 um, and 2.7 um left at 102.48 um
+    monkeypatch.setattr(core, "HOLD_VIA_X_GAP", 2700)
     with pytest.raises(core.CoreError, match="runs into the HOLD stack"):
-        core.sar_core(name="sar_core_stack_on_gn")
+        core.sar_core(name="sar_core_stack_on_servo")
+
+
+def test_servo_top_pins_out_of_track_order_are_refused(monkeypatch):
+    servo = core.vcm_servo
+
+    def swapped(**kwargs):
+        design, facts = servo(**kwargs)
+        pins = dict(facts["pins"])
+        pins["LB"], pins["LT"] = pins["LT"], pins["LB"]
+        return design, {**facts, "pins": pins}
+
+    monkeypatch.setattr(core, "vcm_servo", swapped)
+    with pytest.raises(core.CoreError, match="not in the order"):
+        core.sar_core(name="sar_core_swapped_servo")

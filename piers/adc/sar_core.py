@@ -1,4 +1,5 @@
-"""ADC core: the capacitor array with its top-plate exit, bank switches, VCM divider and buffer, hold capacitor and comparator."""
+"""ADC core: the capacitor array with its top-plate exit, bank switches, VCM divider, servo and buffer, hold capacitor
+and comparator."""
 
 import numpy as np
 from laygo2.object.database import Design
@@ -8,6 +9,7 @@ from piers import tech as sg13
 from piers.adc.bit_switches import bit_switches
 from piers.adc.strongarm import strongarm
 from piers.adc.vcm_buffer import vcm_buffer
+from piers.adc.vcm_servo import vcm_servo
 from piers.primitives.banks import bank_names
 from piers.primitives.cc_cap_array import EXIT_REACH, cc_cap_array
 from piers.primitives.guard_ring import ring_bounds
@@ -47,9 +49,11 @@ INP_VIA_X = 1500  # on the comparator's INP strap, comparator coordinates
 INN_VIA_X = 3000
 STRAP_Y = {"INP": -350, "INN": 4350}
 LADDER_SPACE = 4000  # ladder to buffer
-GP_TRACK_UP = 1300  # above the ladder's pins, Metal4
-GN_TRACK_UP = 2800  # Metal5
-VDD_STUB_UP = 600
+LB_TRACK_UP = 1300  # above the ladder's pins, Metal4
+VCMT_TRACK_UP = 2050  # Metal4
+LT_TRACK_UP = 2800  # Metal5
+SERVO_GAP = 1000  # buffer's VDD strap to the servo's VSS strap
+SERVO_VSS_INSET = 1000  # servo VSS drops inside the buffer's supply drops
 HOLD_CAP_GAP = 6000  # comparator top to the hold plate over it
 HOLD_CAP_X = 106000  # left Metal5 edge of the hold plate over the comparator
 HOLD_VIA_X_GAP = 2400  # HOLD stack centre left of the plate's Metal5
@@ -62,7 +66,6 @@ TRUNK_WIDTH = 2000
 ARRAY_TIE_Y = 60000  # Metal4 from the VSS trunk to the array's shield
 ARRAY_SHIELD_X = -500
 WIDE = 1000  # TOP wiring
-METAL_SPACE = 300  # between wires of different nets, past M3.b and M4.b
 TRACK = 300
 PAD = 290
 LANDING = 1640  # Metal4 and Metal5 pads of the TOP and HOLD stacks
@@ -124,8 +127,9 @@ def sar_core(name="sar_core", tech=None):
     The array sits at the origin with its bank buses below it and its TOP strap leaving upward. The
     bank switches stand under the buses, and a channel of Metal2 tracks joins each switch to its bus
     through a riser left of the array. The VCM buffer, the comparator and one hold plate stand over
-    the array, the ladder left of the buffer under the two other hold plates. VSS runs on Metal4 and VDD on Metal5, in trunks
-    left of everything and in rails under the top blocks.
+    the array, the VCM servo on the buffer, and the ladder left of the buffer under the two other hold
+    plates. VSS runs on Metal4 and VDD on Metal5, in trunks left of everything and in rails under the
+    top blocks.
     """
     tech = tech or sg13.technology()
     core = _Core(name, tech)
@@ -181,6 +185,38 @@ def sar_core(name="sar_core", tech=None):
     top_pin = buffer_pins["TOP"]
     core.vertical(exit_x, EXIT_VIA_Y, top_pin[1] + PAD, "Metal3", width=WIDE, net="TOP")
 
+    # VCM SERVO
+    servo, servo_facts = vcm_servo(name=f"{name}_servo", tech=tech)
+    vx0, vy0, vx1, vy1 = _box(servo_facts["bound"])
+    if (vx0, vx1) != (bx0, bx1):
+        raise CoreError(f"the servo spans x = {vx0} to {vx1} nm, not the buffer's {bx0} to {bx1} nm")
+    servo_dx = buffer_dx
+    servo_dy = buffer_box[3] + SERVO_GAP - vy0
+    core.absorb(servo, servo_dx, servo_dy, "srv_")
+    servo_box = (vx0 + servo_dx, vy0 + servo_dy, vx1 + servo_dx, vy1 + servo_dy)
+    servo_shift = (servo_dx, servo_dy, servo_dx, servo_dy)
+    servo_pins = {net: _box(np.add(_box(xy), servo_shift)) for net, (_, xy) in servo_facts["pins"].items()}
+
+    # GP and GN across the gap
+    for net in ("GP", "GN"):
+        x = _centre(buffer_pins[net])[0]
+        if x != _centre(servo_pins[net])[0]:
+            raise CoreError(f"the servo's {net} pin at x = {_centre(servo_pins[net])[0]} nm is not over the "
+                            f"buffer's at x = {x} nm")
+        pin_y = buffer_pins[net][3] - PAD // 2
+        core.via("via3", x, pin_y)
+        core.vertical(x, pin_y, _centre(servo_pins[net])[1], "Metal4", net=net)
+
+    # VCM from the buffer's channel track
+    vcm_x = _centre(servo_pins["VCM"])[0]
+    vcm_y = buffer_facts["tracks"]["VCM"] + buffer_dy
+    local_x, local_y = vcm_x - buffer_dx, vcm_y - buffer_dy
+    vcm_wires = [_box(rect.xy) for rect in buffer.rects.values() if rect.layer[0] == "Metal3" and rect.netname == "VCM"]
+    if not any(x0 + PAD // 2 <= local_x <= x1 - PAD // 2 and y0 < local_y < y1 for x0, y0, x1, y1 in vcm_wires):
+        raise CoreError(f"the servo's VCM pin at x = {vcm_x} nm is not over the buffer's VCM track")
+    core.via("via3", vcm_x, vcm_y)
+    core.vertical(vcm_x, vcm_y, _centre(servo_pins["VCM"])[1], "Metal4", net="VCM")
+
     # COMPARATOR
     comparator, comparator_facts = strongarm(name=f"{name}_comparator", tech=tech)
     cx0, cy0, cx1, cy1 = comparator_facts["bound"]
@@ -231,6 +267,9 @@ def sar_core(name="sar_core", tech=None):
     cap_box = (kx0 + cap_dx, ky0 + cap_dy, kx1 + cap_dx, ky1 + cap_dy)
     hold_via_y = (cap_box[1] + cap_box[3]) // 10 * 5
     hold_via_x = cap_box[0] - HOLD_VIA_X_GAP
+    if hold_via_x - LANDING // 2 < servo_box[2]:
+        raise CoreError(f"the servo's right edge at x = {servo_box[2]} nm runs into the HOLD stack at "
+                        f"x = {hold_via_x} nm")
     core.rect(hold_via_x - LANDING // 2, hold_via_y - LANDING // 2, cap_box[0] + LANDING + 1000, hold_via_y + LANDING // 2,
               "TopMetal1", "HOLD")
     core.via("topvia1", hold_via_x, hold_via_y)
@@ -253,33 +292,33 @@ def sar_core(name="sar_core", tech=None):
     ladder_dy = BLOCK_Y - lby0
     ladder_pins = core.absorb(ladder, ladder_dx, ladder_dy, "div_")
     ladder_top = max(box[3] for key, box in ladder_pins.items() if key.startswith("N"))
-    taps = {"GP": "N2", "VCMT": "N6", "GN": "N10", "VSS": "N0", "VDD": "N12"}
+    taps = {"LB": "N0", "VCMT": "N6", "LT": "N12"}
 
-    gp_y = ladder_top + GP_TRACK_UP
-    gn_y = ladder_top + GN_TRACK_UP
-    vdd_stub_y = ladder_top + VDD_STUB_UP
-    for net, track_up, top_layer in (("GP", gp_y, "Metal4"), ("GN", gn_y, "Metal5")):
+    # Ladder ends and midpoint up to the servo's top pins. A track crosses the drops of the pins left of
+    # its own, so the pins must stand in the order of the tracks, the lowest track leftmost.
+    tracks = (("LB", LB_TRACK_UP, "Metal4"), ("VCMT", VCMT_TRACK_UP, "Metal4"), ("LT", LT_TRACK_UP, "Metal5"))
+    targets = [_centre(servo_pins[net])[0] for net, _, _ in tracks]
+    if targets != sorted(targets):
+        raise CoreError(f"the servo's top pins stand at x = {targets} nm, not in the order LB, VCMT, LT from "
+                        f"the left")
+    for net, track_up, top_layer in tracks:
         x = _centre(ladder_pins[taps[net]])[0]
-        core.vertical(x, ladder_top - PAD // 2, track_up, "Metal2", width=200, net=net)
-        core.stack(x, track_up, "Metal2", top_layer)
-        target = _centre(buffer_pins[net])[0]
-        if abs(target - hold_via_x) < LANDING // 2 + TRACK // 2 + METAL_SPACE:
-            raise CoreError(f"the {net} drop at x = {target} nm runs into the HOLD stack at x = {hold_via_x} nm")
-        pin_y = buffer_pins[net][3] - PAD // 2
-        core.horizontal(track_up, x, target, top_layer, net=net)
+        y = ladder_top + track_up
+        core.vertical(x, ladder_top - PAD // 2, y, "Metal2", width=200, net=net)
+        core.stack(x, y, "Metal2", top_layer)
+        target = _centre(servo_pins[net])[0]
+        core.horizontal(y, x, target, top_layer, net=net)
         if top_layer == "Metal5":
-            core.via("via4", target, track_up)
-        core.vertical(target, pin_y, track_up, "Metal4", net=net)
-        core.via("via3", target, pin_y)
+            core.via("via4", target, y)
+        core.vertical(target, _centre(servo_pins[net])[1], y, "Metal4", net=net)
+    lt_y = ladder_top + LT_TRACK_UP
+    top_edge = lt_y + STACK_PAD // 2
 
-    # ladder ends: N0 to its ring, N12 down to the VDD rail
-    n0 = ladder_pins[taps["VSS"]]
-    n12_x = _centre(ladder_pins[taps["VDD"]])[0]
-    # N12 drops on Metal4, because the hold plates cover the ladder on Metal5
-    core.vertical(n12_x, ladder_top - PAD // 2, vdd_stub_y, "Metal2", width=200, net="VDD")
-    core.stack(n12_x, vdd_stub_y, "Metal2", "Metal4")
-    core.vertical(n12_x, VDD_RAIL_Y, vdd_stub_y, "Metal4", net="VDD")
-    core.via("via4", n12_x, VDD_RAIL_Y)
+    # SMPT up the servo's free Metal4 lane to the top edge
+    smpt_x = _centre(buffer_pins["SMPT"])[0]
+    smpt_y = buffer_pins["SMPT"][3] - PAD // 2
+    core.via("via3", smpt_x, smpt_y)
+    core.rect(smpt_x - TRACK // 2, smpt_y - PAD // 2, smpt_x + TRACK // 2, top_edge, "Metal4", "SMPT")
 
     # SUPPLY RAILS AND TRUNKS
     right = max(cap_box[2], comparator_box[2]) + 2000
@@ -305,6 +344,23 @@ def sar_core(name="sar_core", tech=None):
             core.stack(x, y, "Metal2", drop_layer)
             core.vertical(x, rail_y, y, drop_layer, net=net)
 
+    # Servo supplies: VSS strap at its bottom, VDD strap at its top. VSS drops from the rail on Metal4,
+    # inside the buffer's drops and clear of their stacks' Metal4 pads. VDD rises on Metal4 from the
+    # buffer's VDD stacks rather than on Metal5 from the rail, because the servo's capacitor plates take
+    # Metal5 over both cells.
+    buffer_vdd = buffer_facts["straps"]["VDD"]
+    buffer_vdd_y = (buffer_vdd[1] + buffer_vdd[3]) // 10 * 5 + buffer_dy
+    servo_strap_y = {}
+    for net, strap in servo_facts["straps"].items():
+        strap = _box(strap)
+        servo_strap_y[net] = (strap[1] + strap[3]) // 10 * 5 + servo_dy
+    for x, inward in ((buffer_box[0] + 1000, 1), (buffer_box[2] - 1500, -1)):
+        inner_x = x + inward * SERVO_VSS_INSET
+        core.stack(inner_x, servo_strap_y["VSS"], "Metal2", "Metal4")
+        core.vertical(inner_x, VSS_RAIL_Y, servo_strap_y["VSS"], "Metal4", net="VSS")
+        core.stack(x, servo_strap_y["VDD"], "Metal2", "Metal4")
+        core.vertical(x, buffer_vdd_y, servo_strap_y["VDD"], "Metal4", net="VDD")
+
     # comparator supplies: Metal1 from the left side of its rings to a stack beside it
     rings = comparator_facts["rings"]
     for net, ring, x, drop_layer, rail_y in (("VSS", rings["nmos"], vss_x, "Metal4", VSS_RAIL_Y),
@@ -315,22 +371,20 @@ def sar_core(name="sar_core", tech=None):
         core.stack(x, y, "Metal1", drop_layer)
         core.vertical(x, rail_y, y, drop_layer, net=net)
 
-    # ladder ring to the VSS rail, and N0 onto the ring
+    # ladder ring to the VSS rail
     ring_y = (ladder_ring["outer"][1] + ladder_ring["inner"][1]) // 10 * 5 + ladder_dy
     for x in (ladder_dx + lbx0 + 2000, ladder_dx + lbx1 - 2000):
         core.stack(x, ring_y, "Metal1", "Metal4")
         core.vertical(x, VSS_RAIL_Y, ring_y, "Metal4", net="VSS")
-    n0_x = _centre(n0)[0]
-    core.via("via1", n0_x, (ladder_ring["outer"][3] + ladder_ring["inner"][3]) // 10 * 5 + ladder_dy)
     ring_stacks = (ladder_dx + lbx0 + 2000, ladder_dx + lbx1 - 2000)
 
     # HOLD PLATES OVER THE LADDER
     # Metal5 plates abut, from the left edge of the cell to short of the buffer's supply drop, between
-    # the VDD rail and the GN track. Each plate ties to VSS on a ladder ring stack.
+    # the VDD rail and the LT track. Each plate ties to VSS on a ladder ring stack.
     plate_x = TRUNK_VDD_X - TRUNK_WIDTH // 2
     plate_bottom = VDD_RAIL_Y + RAIL_WIDTH // 2 + PLATE_SPACE
     plate_right_limit = buffer_box[0] + 1000 - TRACK // 2 - PLATE_SPACE
-    plate_top_limit = gn_y - STACK_PAD // 2 - PLATE_SPACE
+    plate_top_limit = lt_y - STACK_PAD // 2 - PLATE_SPACE
     plate_boxes = []
     for index, (width, length) in enumerate(HOLD_PLATES):
         plate = tech.pcell_template("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"})
@@ -339,7 +393,7 @@ def sar_core(name="sar_core", tech=None):
         box = (px0 + dx, py0 + dy, px1 + dx, py1 + dy)
         if box[2] > plate_right_limit or box[3] > plate_top_limit:
             raise CoreError(f"hold plate {index + 1} ({width:g} um x {length:g} um) reaches past the buffer "
-                            f"({plate_right_limit} nm) or the GN track ({plate_top_limit} nm)")
+                            f"({plate_right_limit} nm) or the LT track ({plate_top_limit} nm)")
         instance = plate.generate(name=f"CH{index + 1}")
         instance.xy = np.array([dx, dy])
         core.design.append(instance)
@@ -365,7 +419,7 @@ def sar_core(name="sar_core", tech=None):
     for port in ("VIN", "SMPB", *(f"BIT{k}" for k in range(BITS))):
         core.pin(port, switch_pins[port], "Metal3")
     core.pin("VCMT", ladder_pins[taps["VCMT"]], "Metal2")
-    core.pin("SMPT", buffer_pins["SMPT"], "Metal3")
+    core.pin("SMPT", (smpt_x - TRACK // 2, top_edge - 1000, smpt_x + TRACK // 2, top_edge), "Metal4")
     core.pin("CLKC", comparator_pins["CLK"], "Metal3")
     core.pin("OUTP", comparator_pins["OUTP"], "Metal3")
     core.pin("OUTN", comparator_pins["OUTN"], "Metal3")
@@ -376,7 +430,7 @@ def sar_core(name="sar_core", tech=None):
     core.pin("VCM", buffer_pins["VCM"], "Metal3")
 
     facts = {"array": array_facts, "exit_x": exit_x, "switch_offset": (switch_dx, switch_dy),
-             "buffer_box": buffer_box, "comparator_box": comparator_box, "hold_box": cap_box,
-             "hold_plates": plate_boxes,
+             "buffer_box": buffer_box, "servo_box": servo_box, "comparator_box": comparator_box,
+             "hold_box": cap_box, "hold_plates": plate_boxes,
              "ladder_offset": (ladder_dx, ladder_dy), "bank_tracks": track_y}
     return core.design, facts

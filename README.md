@@ -57,15 +57,15 @@ and via cells in by name.
 
 | Folder | Contents |
 | --- | --- |
-| `piers/tech` | SG13G2 layer table (read from the kit), manufacturing grid, PCell bridge, kit standard cells (`stdcell.py`), via cells, laygo2 grids and templates, the row placer and router of standard cells (`rows.py`), GDS writer |
+| `piers/tech` | SG13G2 layer table (read from the kit), manufacturing grid, PCell bridge, kit standard cells (`stdcell.py`), via cells, laygo2 grids and templates, the drawing helpers that every generator uses (`draw.py`), the row placer and router of standard cells (`rows.py`), GDS writer |
 | `piers/primitives` | primitive generators (`cc_cap_array`, `guard_ring`, `diff_pair`, `rppd_ladder`) and the DAC bank definitions (`banks.py`) |
-| `piers/adc` | ADC generators: the comparator (`strongarm`, `doc/comparator.rst`), the VCM buffer (`vcm_buffer`, `doc/vcm_buffer.rst`), the bank switches (`bit_switches`, `doc/bit_switches.rst`), the ADC core that joins them to the DAC (`sar_core`, `doc/sar_core.rst`) and the SAR logic (`sar_logic`, `doc/sar_logic.rst`) |
+| `piers/adc` | ADC generators: the comparator (`strongarm`, `doc/comparator.rst`), the VCM buffer and its servo (`vcm_buffer`, `vcm_servo`, `doc/vcm_buffer.rst`), the bank switches (`bit_switches`, `doc/bit_switches.rst`), the ADC core that joins them to the DAC (`sar_core`, `doc/sar_core.rst`) and the SAR logic (`sar_logic`, `doc/sar_logic.rst`) |
 | `piers/bench` | bench commands that signoff runs on extracted netlists (`cap_ratio`, `ladder`, `linearity`, `logic`), and the comparator's S-curve check (`make check-trnoise`) |
 | `piers/spice.py` | ngspice runs of the project's own checks at the sign-off corners |
 | `piers/model` | behavioural models, so far the SAR conversion loop with DNL, INL and ENOB (`doc/sar_model.rst`) |
 | `piers/checks` | own layout checks, so far the guard-ring check (`doc/guard_rings.rst`) |
 | `netlists/` | schematics, one SPICE subcircuit a cell, written apart from the generators |
-| `benches/` | ngspice decks that signoff runs (`noise`, `decision`, `offset`, `vcm_settling`, `droop`) |
-| `signoff/` | configurations, the locked limits and `pending` |
+| `benches/` | ngspice decks that signoff runs (`noise`, `decision`, `offset`, `vcm_settling`, `droop`, `vcm_wake`) |
+| `signoff/` | configurations (`primitives`, `sar_adc`, and `corners_skew` for the skewed process corners), the locked limits and `pending` |
 | `doc/` | design notes, cell table, design-review table, flow times |
 | `tests/` | unit tests, `tests/cases/` for own inputs, `tests/faults/` for fault patches and build steps |

@@ -410,7 +410,7 @@ Found while building
        divider current and sunk by an NMOS that a PMOS-input amplifier drives until VCM equals
        VCMT (``doc/vcm_buffer.rst``, Servo).
      - ``signoff run signoff/corners_skew.toml``: ``top_plate_error`` 4.7 mV to 11.6 mV at the
-       eight skewed corners on the working tree of this change, ``top_hold_error``, ``droop`` and
+       eight skewed corners in ``.ci/run`` at commit 8e30583, ``top_hold_error``, ``droop`` and
        ``vcm_wake`` beside it
 
 Review of the top level

@@ -148,3 +148,24 @@ Commit 2f7ab05 brought it back under the budget without dropping a case:
 rc 0 in 24 min 3 s of wall time, with 87 min 55 s user plus 48 s system time, 88.7 core-minutes for
 the whole of ``.ci/run``. The ADC's rows took 674 s and its six faults 614 s of wall time. The
 ``threshold`` bench took 192 s over its five corners, the ``logic`` bench 547 s.
+
+Skewed corners
+--------------
+
+``signoff/corners_skew.toml`` runs ``vcm_settling`` and ``droop`` at the eight sf and fs corners
+and ``vcm_wake`` at one, on the extracted ``sar_core``. To make room for it, ``vcm_settling`` now
+prints every 10 ns instead of every 2 ns and ``droop`` every 25 ns instead of every 10 ns, which
+halves each run (``doc/sar_core.rst``), and the configuration sets ngspice's KLU solver, a third
+faster than Sparse 1.3 on these decks. ``signoff/sar_adc.toml`` keeps Sparse 1.3, because ngspice
+refuses ``.noise`` with KLU: a first ``.ci/run`` at commit 14a0fff, with KLU in both
+configurations, failed the ``noise`` row and the ``comparator_pair_shrunk`` fault on that message.
+
+On the working tree that became commit 14a0fff, with ``tt`` still in every row and Sparse 1.3,
+``signoff run signoff/corners_skew.toml`` took 1 min 51 s of wall time and 8.7 core-minutes.
+
+``time .ci/run`` in a clean clone of commit 8e30583, with ``shared/`` beside it and an empty
+``HOME``, alone on the machine: rc 0 in 22 min 21 s of wall time, with 79 min 39 s user plus 46 s
+system time, 80.4 core-minutes for the whole of ``.ci/run``. It ran 589 unit tests (four expected
+failures), ``SIGNOFF PASS`` for the primitives and for ``corners_skew``, and ``SIGNOFF OPEN`` for
+the ADC, open only on its pending rows. The ADC's rows took 496 s and its six faults 594 s of wall
+time, and the rows of ``corners_skew`` 98 s.

@@ -225,8 +225,9 @@ The hold capacitor and its switch now match the top plate's, so TOP and HOLD lea
 mV for one printed without its prefix. ``top_plate_error`` rose to 17.6 mV at ss_cold, because the
 followers settle twice the capacitance (``doc/vcm_buffer.rst``). With the servo, what is left at the
 sampling edge is the kick that the slow loop has not yet removed, 4.4 mV to 10.1 mV over the five
-corners; the last column is ``signoff run signoff/sar_adc.toml`` on the working tree of this change
-(parent c567835). Its ``vcm_wake`` row reads 24.5 us at ss_hot.
+corners; the last column is ``signoff run signoff/sar_adc.toml`` on the working tree of commit
+14a0fff, and ``.ci/run`` at commit 8e30583 read the same figures. Its ``vcm_wake`` row reads 24.5 us
+at ss_hot.
 
 The weights at tt read 511.97, 256.02, 128.01, 64.004, 31.996, 16.001, 8.001, 4.001, 1.9998 and
 0.9998 units for B9 to B0, and 0.9975 units for BT, against the unit counts. This is the comparison by

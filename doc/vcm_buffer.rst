@@ -129,16 +129,16 @@ A study on the schematic first put the pair's bodies on their common source T, a
 3.05 pF Miller capacitor. The Miller capacitor is 1.57 pF here, because the plates must fit over the
 servo and the buffer. With the bodies on T, the wells carried the sampling kick on VCM through MA2
 onto VCMT: 370 mV to 465 mV peak to peak during the window at the five corners (``signoff sim`` of a
-probe deck on the schematic of this change, with the bodies on T and the tail at half its final
-width). VCMT is the front end's reference, converted through its buffer, whose input range is
-0.42 V to 0.76 V. With the bodies on VDD, as built, the same deck reads 32 mV to 52 mV, and VCMT at
+probe deck on the schematic of the servo of commit 14a0fff, with the bodies on T and the tail at
+half its final width). VCMT is the front end's reference, converted through its buffer, whose input
+range is 0.42 V to 0.76 V. With the bodies on VDD, as built, the same deck reads 32 mV to 52 mV, and VCMT at
 the sampling edges within 0.066 mV of VDD/2, against up to 0.454 mV with the bodies on T. The tail
 was then doubled (MAT 1 um / 4 um) to speed the start-up below, which raised the worst top-plate
 error on the schematic from 7.4 mV to 11.5 mV.
 
 The figures below are ``top_plate_error`` (mV) from ``signoff run signoff/corners_skew.toml`` on the
 extracted ``sar_core``: before, on the core of commit c567835 with this configuration added; after,
-on the working tree of this change.
+in ``.ci/run`` at commit 8e30583.
 
 .. list-table::
    :header-rows: 1
@@ -170,6 +170,12 @@ on the working tree of this change.
    * - fs, 85 degC, 1.32 V
      - +15.3
      - 10.4
+
+SMPT rises to the top edge of ``sar_core`` in a lane of the servo that holds no Metal4, under XCC,
+whose bottom plate is GP. The extracted core puts 2.33 fF between SMPT and GP (0.07 fF before the
+servo). By hand, 2.33 fF x 1.2 V over the 1 pF to 2 pF that GP presents kicks GP by 1.4 mV to
+2.8 mV at the top-plate sampling edge. TOP and HOLD leave VCM at that same edge, so the kick is
+common to both, and the extracted figures above include it.
 
 Before, the sign of the error followed the skew and the up and down steps agreed within 2 mV, so
 the offset was static. After, what is left is the sampling kick that the slow loop has not yet
@@ -204,7 +210,7 @@ about 70 us after the first, so the project row ``vcm_wake`` allows 60 us.
      - 4.5
      - 4.5
      - never within 20 mV at seven of eight
-   * - schematic, this change
+   * - schematic, commit 14a0fff
      - 14.5
      - 24.5
      - 24.5
@@ -224,7 +230,7 @@ Supply current
 
 A transient of the schematic core with the switches open (SMPT low for 250 us, after a
 sampling window) reads the whole core's current from VDD. The figures are in uA, from ``signoff
-sim`` of a probe deck on the schematic of commit c567835 and of this change.
+sim`` of a probe deck on the schematic of commits c567835 and 14a0fff.
 
 .. list-table::
    :header-rows: 1
@@ -350,8 +356,7 @@ Sign-off
      - no violation
      - 12 devices and 8 ports match
      - 69.67 fF of wiring
-   * - ``vcm_servo`` in ``signoff run signoff/sar_adc.toml``, working tree of this change (parent
-       c567835)
+   * - ``vcm_servo`` in ``.ci/run``, commit 8e30583
      - no violation
      - 12 devices and 8 ports match
      - 134.4 fF of wiring
@@ -404,7 +409,7 @@ commit 9b9516a (hold capacitor and switch equal to the top plate's, 1:5 follower
      - 0.0001
 
 At ff_hot and ff_cold the figure was the static offset of the follower's balance, the same for both
-steps and both drawings. With the servo the same run on the working tree of this change reads
+steps and both drawings. With the servo, ``.ci/run`` at commit 8e30583 reads
 6.59, 8.50, 8.20, 4.43 and 10.07 mV for TOP from VDD/2 and at most 0.0054 mV for TOP minus HOLD at
 tt, ss_cold, ss_hot, ff_cold and ff_hot. The leakage of the floating top plate during a conversion
 is held by the ``droop`` row of ``doc/sar_core.rst``.

@@ -16,7 +16,7 @@ Vbits BITS 0 PWL(0 0 5u 0 5.002u {vdd})
 Xdut VIN VCMT SMPT SMPB BITS BITS BITS BITS BITS BITS BITS BITS BITS BITS CLKC OUTP OUTN VDD VSS sar_core
 
 * The 10 ns print step is also the largest time step. At tt and ss_cold it gives the top-plate error
-* of a 2 ns step within 0.02 mV in half the time.
+* of a 2 ns step within 0.02 mV in 37 % (ss_cold) to 58 % (tt) of the time.
 .control
 tran 10n 10.5u
 meas tran top_up find v(xdut.top) at=4.5u

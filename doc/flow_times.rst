@@ -155,7 +155,7 @@ Skewed corners
 ``signoff/corners_skew.toml`` runs ``vcm_settling`` and ``droop`` at the eight sf and fs corners
 and ``vcm_wake`` at one, on the extracted ``sar_core``. To make room for it, ``vcm_settling`` now
 prints every 10 ns instead of every 2 ns and ``droop`` every 25 ns instead of every 10 ns, which
-halves each run (``doc/sar_core.rst``), and the configuration sets ngspice's KLU solver, a third
+takes 42 % to 63 % off each run (``doc/sar_core.rst``), and the configuration sets ngspice's KLU solver, a third
 faster than Sparse 1.3 on these decks. ``signoff/sar_adc.toml`` keeps Sparse 1.3, because ngspice
 refuses ``.noise`` with KLU: a first ``.ci/run`` at commit 14a0fff, with KLU in both
 configurations, failed the ``noise`` row and the ``comparator_pair_shrunk`` fault on that message.

@@ -125,7 +125,7 @@ Their print steps, which are also the largest time steps, are 10 ns for ``vcm_se
 ``droop``. On the extracted core of commit 878ec0b (``signoff sim`` with a probe configuration
 holding both decks), ``vcm_settling`` at 10 ns against 2 ns read a top-plate error of 17.585 mV
 against 17.601 mV at ss_cold and 0.054 mV against 0.056 mV at tt, and TOP minus HOLD within 3 uV, in
-20 s against 54 s at ss_cold. ``droop`` at 25 ns against 10 ns read 0.5748 LSB against 0.5746 LSB at
+20 s against 54 s at ss_cold and 46 s against 79 s at tt. ``droop`` at 25 ns against 10 ns read 0.5748 LSB against 0.5746 LSB at
 ff_hot in 17 s against 33 s.
 The ``linearity`` bench keeps the default, because its readings are differences taken 200 ns apart.
 On the extracted netlist of commit ec9292b its weights agreed within 0.012 units between a 1 ns and a

@@ -209,7 +209,7 @@ about 70 us after the first, so the project row ``vcm_wake`` allows 60 us.
      - 4.5
      - 4.5
      - 4.5
-     - never within 20 mV at seven of eight
+     - never within 20 mV at six of eight (all but sf, -40 degC, 1.08 V and fs, 85 degC, 1.32 V)
    * - schematic, commit 14a0fff
      - 14.5
      - 24.5

@@ -412,6 +412,11 @@ Found while building
      - ``signoff run signoff/corners_skew.toml``: ``top_plate_error`` 4.7 mV to 11.6 mV at the
        eight skewed corners in ``.ci/run`` at commit 8e30583, ``top_hold_error``, ``droop`` and
        ``vcm_wake`` beside it
+   * - 24
+     - The pin table gave VIN only as 0 to VDD, though VIN charges the bottom plates and carries
+       switch leakage while sampling.
+     - ``doc/pins.rst`` asks for a low-impedance source.
+     - None. The benches drive VIN from stiff sources.
 
 Review of the top level
 -----------------------

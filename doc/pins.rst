@@ -18,7 +18,11 @@ sar_adc
      - Description
    * - VIN
      - input
-     - Analog input, 0 to VDD.
+     - Analog input, 0 to VDD. It must come from a low-impedance source such as a buffer, because
+       during sampling it charges every bottom plate of the DAC (about 11.2 pF) and carries the
+       off-state leakage of the bank switches, which grows at the fast, hot corners. The plates must
+       settle in the 3.5 clock cycles from the rise of SMPB to the sampling edge, or longer while
+       START is held high (``doc/sar_logic.rst``).
    * - CLK
      - input
      - Clock, 1.6 MHz.
@@ -63,7 +67,8 @@ outputs as ports. The SAR logic drives them.
      - Description
    * - VIN
      - input
-     - Analog input, 0 to VDD, on every bottom plate while SMPB is high.
+     - Analog input, 0 to VDD, on every bottom plate while SMPB is high. It needs a low-impedance
+       source, as on ``sar_adc``, that settles the plates before SMPT falls.
    * - SMPT
      - input
      - High joins the top plate and the hold capacitor to VCM. Its falling edge samples.

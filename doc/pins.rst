@@ -19,10 +19,12 @@ sar_adc
    * - VIN
      - input
      - Analog input, 0 to VDD. It must come from a low-impedance source such as a buffer, because
-       during sampling it charges every bottom plate of the DAC (about 11.2 pF) and carries the
-       off-state leakage of the bank switches, which grows at the fast, hot corners. The plates must
-       settle in the 3.5 clock cycles from the rise of SMPB to the sampling edge, or longer while
-       START is held high (``doc/sar_logic.rst``).
+       during sampling it charges every bottom plate of the DAC and carries the off-state leakage of
+       the bank switches, which grows at the fast, hot corners. The plates are 1024 units, 11.2 pF at
+       tt and 10.2 pF to 12.3 pF over the corners (the mean unit of ``signoff run
+       signoff/primitives.toml`` at commit 27e60bc, ``doc/cc_cap_array.rst``). They must settle in
+       the 3.5 clock cycles from the rise of SMPB to the sampling edge, or longer while START is held
+       high (``doc/sar_logic.rst``).
    * - CLK
      - input
      - Clock, 1.6 MHz.

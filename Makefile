@@ -12,7 +12,7 @@ RING_CELLS ?= diff_pair diff_pair_w1p29_l0p13_nf2 diff_pair_w2_l1_nf4_cc diff_pa
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all layouts check test signoff pending lock clean check-guard-rings check-trnoise mc
+.PHONY: all layouts check test signoff pending lock clean check-guard-rings check-wide-space check-trnoise mc
 
 all: layouts
 
@@ -34,7 +34,7 @@ test: $(INSTALLED)
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs and the pending list is printed even when one fails.
-check: test all check-guard-rings check-trnoise
+check: test all check-guard-rings check-wide-space check-trnoise
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; \
@@ -45,6 +45,10 @@ check-guard-rings: $(LAYOUTS)
 	@status=0; for cell in $(RING_CELLS); do \
 	$(PYTHON) -m piers.checks.guard_rings $(BUILD)/gds/$$cell.gds netlists/$$cell.spice $$cell || status=1; \
 	done; exit $$status
+
+# Space beside wide metal lines on every layout, where the kit's deck misses a wide line beside another
+check-wide-space: $(LAYOUTS)
+	$(PYTHON) -m piers.checks.wide_space $(wildcard $(BUILD)/gds/*.gds)
 
 # S-curve of the comparator with a noise source across every transistor, at tt and the worst .noise corner
 check-trnoise: $(INSTALLED)

@@ -363,9 +363,10 @@ Sign-off
 
 In the run at commit 9b9516a ``sar_core``, which contains the buffer, is clean in DRC and LVS
 (191 devices and 19 ports match, two more than at 98f4877 for the two added hold plates). With the
-servo it is clean again, with 203 devices and 19 ports, and its bounding box is unchanged at
-46 475 um2, because the servo stands between the buffer and the ladder's tracks and its plates
-lie over the servo and the buffer.
+servo it was clean again, with 203 devices and 19 ports, and its bounding box stayed at 46 475 um2,
+because the servo stands between the buffer and the ladder's tracks and its plates lie over the servo
+and the buffer. The bounding box of ``sar_core`` is now 46 629 um2, because the hold
+plates reach past the VDD trunk (``doc/sar_core.rst``, Layout).
 
 The ``vcm_settling`` bench drives the extracted ``sar_core`` and measures the top plate and HOLD at
 the sampling edge after a full-scale step of either sign. The table gives the larger magnitude of the

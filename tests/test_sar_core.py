@@ -4,9 +4,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from piers import tech as sg13
 from piers.adc import sar_core as core
 from piers.bench.cap_ratio import hand_unit_capacitance
+from piers.checks import wide_space
 from piers.primitives.banks import bank_names
+from piers.tech import gds
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -81,19 +84,30 @@ def test_hold_capacitor_matches_the_top_plate():
 
 def test_hold_plates_stand_over_the_ladder_left_of_the_buffer(built):
     _, facts = built
-    plates, buffer = facts["hold_plates"], facts["buffer_box"]
+    plates, buffer, servo = facts["hold_plates"], facts["buffer_box"], facts["servo_box"]
     assert len(plates) == len(core.HOLD_PLATES)
     assert all(a[2] == b[0] for a, b in zip(plates, plates[1:]))
-    assert plates[-1][2] <= buffer[0]
+    # the servo's XCP plate takes Metal5 from the servo's left edge, over the same heights as the plates
+    assert plates[-1][2] == servo[0] - core.PLATE_SPACE <= buffer[0] - core.PLATE_SPACE
     assert all(plate[1] >= core.VDD_RAIL_Y + core.RAIL_WIDTH // 2 for plate in plates)
 
 
-def test_hold_plate_past_the_buffer_is_refused(monkeypatch):
-    # the second plate's Metal5 may end 1 um short of the buffer's Metal5 drop at 62.67 um; at
-    # 47.5 um wide it ends at 62.4 um, and 0.3 um wider it ends at 62.7 um
+def test_wider_hold_plate_reaches_left_and_keeps_its_space_to_the_servo(built, monkeypatch):
+    _, facts = built
+    # 0.3 um wider, the second plate moves the row's left edge 0.3 um to the left
     monkeypatch.setattr(core, "HOLD_PLATES", ((47.5, 69.3), (47.8, 69.3)))
-    with pytest.raises(core.CoreError, match="hold plate 2"):
-        core.sar_core(name="sar_core_wide_plates")
+    _, wider = core.sar_core(name="sar_core_wide_plates")
+    assert wider["hold_plates"][-1][2] == facts["hold_plates"][-1][2] == wider["servo_box"][0] - core.PLATE_SPACE
+    assert wider["hold_plates"][0][0] == facts["hold_plates"][0][0] - 300
+
+
+def test_core_keeps_the_space_beside_wide_metal(built, tmp_path):
+    # the kit's deck does not report a wide line beside another wide line (doc/wide_space.rst)
+    design, _ = built
+    path = tmp_path / "sar_core_test.gds"
+    gds.write(design, path, sources=sg13.technology().sources)
+    layout, cell = wide_space.read_layout(path)
+    assert wide_space.violations(layout, cell, wide_space.load_rules()) == []
 
 
 def test_hold_plate_past_the_lt_track_is_refused(monkeypatch):

@@ -57,7 +57,7 @@ SERVO_VSS_INSET = 1000  # servo VSS drops inside the buffer's supply drops
 HOLD_CAP_GAP = 6000  # comparator top to the hold plate over it
 HOLD_CAP_X = 106000  # left Metal5 edge of the hold plate over the comparator
 HOLD_VIA_X_GAP = 2400  # HOLD stack centre left of the plate's Metal5
-PLATE_SPACE = 1000  # Metal5 of the hold plates to other Metal5, past Mn.f
+PLATE_SPACE = 1000  # Metal5 of the hold plates to other Metal5, past the 0.6 um of Mn.f
 HOLD_STRAP_DOWN = 3000  # TopMetal1 strap of the plates, below their top MIM edge
 HOLD_STRAP_WIDTH = 2000
 TRUNK_VSS_X = -31000  # Metal4
@@ -379,21 +379,23 @@ def sar_core(name="sar_core", tech=None):
     ring_stacks = (ladder_dx + lbx0 + 2000, ladder_dx + lbx1 - 2000)
 
     # HOLD PLATES OVER THE LADDER
-    # Metal5 plates abut, from the left edge of the cell to short of the buffer's supply drop, between
-    # the VDD rail and the LT track. Each plate ties to VSS on a ladder ring stack.
-    plate_x = TRUNK_VDD_X - TRUNK_WIDTH // 2
+    # Metal5 plates abut between the VDD rail and the LT track. The row ends PLATE_SPACE short of the
+    # nearest Metal5 on its right, the servo's XCP plate, which starts at the servo's left edge, or the
+    # buffer's VDD drop, and reaches left as far as the plates need. Each plate ties to VSS on a ladder
+    # ring stack.
+    plates = [tech.pcell_template("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"}) for width, length in HOLD_PLATES]
+    extents = [np.asarray(plate.bbox(), dtype=int).tolist() for plate in plates]
+    plate_right = min(servo_box[0], buffer_box[0] + 1000 - TRACK // 2) - PLATE_SPACE
+    plate_x = plate_right - sum(px1 - px0 for (px0, _), (px1, _) in extents)
     plate_bottom = VDD_RAIL_Y + RAIL_WIDTH // 2 + PLATE_SPACE
-    plate_right_limit = buffer_box[0] + 1000 - TRACK // 2 - PLATE_SPACE
     plate_top_limit = lt_y - STACK_PAD // 2 - PLATE_SPACE
     plate_boxes = []
-    for index, (width, length) in enumerate(HOLD_PLATES):
-        plate = tech.pcell_template("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"})
-        (px0, py0), (px1, py1) = np.asarray(plate.bbox(), dtype=int).tolist()
+    for index, (plate, ((px0, py0), (px1, py1)), (width, length)) in enumerate(zip(plates, extents, HOLD_PLATES)):
         dx, dy = plate_x - px0, plate_bottom - py0
         box = (px0 + dx, py0 + dy, px1 + dx, py1 + dy)
-        if box[2] > plate_right_limit or box[3] > plate_top_limit:
-            raise CoreError(f"hold plate {index + 1} ({width:g} um x {length:g} um) reaches past the buffer "
-                            f"({plate_right_limit} nm) or the LT track ({plate_top_limit} nm)")
+        if box[3] > plate_top_limit:
+            raise CoreError(f"hold plate {index + 1} ({width:g} um x {length:g} um) reaches past the LT track "
+                            f"({plate_top_limit} nm)")
         instance = plate.generate(name=f"CH{index + 1}")
         instance.xy = np.array([dx, dy])
         core.design.append(instance)

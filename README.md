@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine, from the repository root, with no
 
 ```sh
 make          # builds every layout, netlist and view into build/
-make check    # unit tests, make, the guard-ring and S-curve checks, signoff run on every configuration, then prints signoff/pending
+make check    # unit tests, make, the guard-ring, wide-space and S-curve checks, signoff run on every configuration, then prints signoff/pending
 ```
 
 The first `make` creates the virtual environment `.venv` with the system's site packages (for the
@@ -63,7 +63,7 @@ and via cells in by name.
 | `piers/bench` | bench commands that signoff runs on extracted netlists (`cap_ratio`, `ladder`, `linearity`, `logic`), and the comparator's S-curve check (`make check-trnoise`) |
 | `piers/spice.py` | ngspice runs of the project's own checks at the sign-off corners |
 | `piers/model` | behavioural models, so far the SAR conversion loop with DNL, INL and ENOB (`doc/sar_model.rst`) |
-| `piers/checks` | own layout checks, so far the guard-ring check (`doc/guard_rings.rst`) |
+| `piers/checks` | own layout checks: guard rings (`doc/guard_rings.rst`) and the space beside wide metal lines (`doc/wide_space.rst`) |
 | `netlists/` | schematics, one SPICE subcircuit a cell, written apart from the generators |
 | `benches/` | ngspice decks that signoff runs (`noise`, `decision`, `offset`, `vcm_settling`, `droop`, `vcm_wake`) |
 | `signoff/` | configurations (`primitives`, `sar_adc`, and `corners_skew` for the skewed process corners), the locked limits and `pending` |

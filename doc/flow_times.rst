@@ -169,3 +169,20 @@ system time, 80.4 core-minutes for the whole of ``.ci/run``. It ran 589 unit tes
 failures), ``SIGNOFF PASS`` for the primitives and for ``corners_skew``, and ``SIGNOFF OPEN`` for
 the ADC, open only on its pending rows. The ADC's rows took 496 s and its six faults 594 s of wall
 time, and the rows of ``corners_skew`` 98 s.
+
+Wide-space check
+----------------
+
+``make check-wide-space`` on the 34 layouts of commit ae127a7 took 2.8 s of wall time and 3.4 s
+of one core, after ``make layouts``.
+
+``time .ci/run`` in a clean clone of commit ae127a7, with ``shared/`` beside it and an empty
+``HOME``, alone on the machine: rc 0 in 33 min 2 s of wall time, with 126 min 42 s user plus 43 s
+system time, 127.4 core-minutes for the whole of ``.ci/run``. That is over the 100 core-minutes of
+``make check``, which was not timed on its own. It ran 616 unit tests (four expected failures),
+``SIGNOFF PASS`` for the primitives and for ``corners_skew``, and ``SIGNOFF OPEN`` for the ADC, open
+only on its pending rows. The ADC's rows took 859 s and its six faults 788 s of wall time, and the
+rows of ``corners_skew`` 154 s, against 496 s, 594 s and 98 s at commit 8e30583. Between the two
+commits the bench decks, configurations and bench commands differ in one comment, and ``sar_core``
+in the place of its hold plates. ``ps`` showed no other process using the machine after the run.
+The cause of the difference was not found.

@@ -177,7 +177,7 @@ Wide-space check
 of one core, after ``make layouts``.
 
 ``time .ci/run`` in a clean clone of commit ae127a7, with ``shared/`` beside it and an empty
-``HOME``, alone on the machine: rc 0 in 33 min 2 s of wall time, with 126 min 42 s user plus 43 s
+``HOME``, with nothing else on the machine but a run of ``duplicates`` at its start: rc 0 in 33 min 2 s of wall time, with 126 min 42 s user plus 43 s
 system time, 127.4 core-minutes for the whole of ``.ci/run``. That is over the 100 core-minutes of
 ``make check``, which was not timed on its own. It ran 616 unit tests (four expected failures),
 ``SIGNOFF PASS`` for the primitives and for ``corners_skew``, and ``SIGNOFF OPEN`` for the ADC, open

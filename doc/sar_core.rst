@@ -284,9 +284,11 @@ strap drops through a via stack to Metal3 and feeds the buffer's top-plate switc
 INP. The ladder stands left of the buffer, under two plates of the hold capacitor, and the third
 plate stands over the comparator. The two plates over the ladder end 1 um short of the servo's XCP
 plate, the nearest Metal5 on their right, which starts at the servo's left edge. Both Metal5 plates are
-wider than 10 um and run beside each other for 20.8 um, so Mn.f asks 0.6 um between them
-(``doc/wide_space.rst``). The plates reach left as far as their widths need, 0.58 um past the VDD
-trunk. A TopMetal1 strap over the plates joins them to the HOLD via stack
+wider than 10 um and run beside each other for 20.8 um (the height of XCP's Metal5, read with
+KLayout by hand from the layout of commit bc93ad0), so Mn.f asks more space between them than
+between narrow lines (``doc/wide_space.rst``). The plates reach left as far as their widths need,
+0.58 um past the VDD trunk (-35.58 um against -35 um in the layout of commit ae127a7, read in the
+same way). A TopMetal1 strap over the plates joins them to the HOLD via stack
 beside the third. Each plate ties to VSS through a Via4 on a stack of the ladder's ring. VSS runs on
 Metal4 and VDD on Metal5, in two trunks left of the cell and in rails under the top blocks, and the
 VSS trunk also ties the array's Metal4 shield.
@@ -308,12 +310,13 @@ The comparator's gate straps are 0.26 um tall and lie 0.22 um from the pair's Me
 input vias are a Via1 cut and a Via2 cut on a 0.2 um Metal2 bar rather than via cells, whose pads
 would overhang the strap.
 
-The cell is 46 629 um2 (bounding box, ``sar_core.area_um2`` of ``signoff run signoff/sar_adc.toml
---only drc,lvs`` on the working tree of this change, parent bc93ad0), of which the hold plates' reach
-past the VDD trunk takes 154 um2. Otherwise the matched hold capacitor took no area, because its
-plates lie over the ladder and the comparator, and neither did the servo, which stands between the
-buffer and the ladder's tracks (46 475 um2 before and after the servo was added, from ``signoff run
-signoff/sar_adc.toml`` at commit 9b9516a and from ``signoff run --only drc,lvs,pex`` on a
-configuration with ``sar_core`` alone, on the working tree of commit c567835 with the servo
-added). The space left of the array, between the VSS trunk and the bank risers, is still empty,
-and the rest of the 0.1 mm2 area row is left for the SAR logic and the top level.
+The cell is 46 629 um2 (bounding box, ``sar_core.area_um2`` of ``signoff run
+signoff/corners_skew.toml`` in ``.ci/run`` at commit ae127a7), of which the hold plates' reach past
+the VDD trunk takes 154 um2, 0.58 um times the cell's height of 266.5 um. Otherwise the matched hold
+capacitor took no area, because its plates lie over the ladder and the comparator, and neither did
+the servo, which stands between the buffer and the ladder's tracks (46 475 um2 before and after the
+servo was added, from ``signoff run signoff/sar_adc.toml`` at commit 9b9516a and from ``signoff run
+--only drc,lvs,pex`` on a configuration with ``sar_core`` alone, on the working tree of commit
+c567835 with the servo added). The space left of the array, between the VSS trunk and the bank
+risers, is still empty, and the rest of the 0.1 mm2 area row is left for the SAR logic and the top
+level.

@@ -87,7 +87,7 @@ def test_hold_plates_stand_over_the_ladder_left_of_the_buffer(built):
     plates, buffer, servo = facts["hold_plates"], facts["buffer_box"], facts["servo_box"]
     assert len(plates) == len(core.HOLD_PLATES)
     assert all(a[2] == b[0] for a, b in zip(plates, plates[1:]))
-    # the servo's XCP plate takes Metal5 from the servo's left edge, over the same heights as the plates
+    # the servo's XCP plate takes Metal5 from the servo's left edge, within the heights of the plates
     assert plates[-1][2] == servo[0] - core.PLATE_SPACE <= buffer[0] - core.PLATE_SPACE
     assert all(plate[1] >= core.VDD_RAIL_Y + core.RAIL_WIDTH // 2 for plate in plates)
 

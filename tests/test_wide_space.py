@@ -125,3 +125,27 @@ def test_unreadable_rule_values_fail(tmp_path):
         wide_space.load_rules(path=path)
     with pytest.raises(WideSpaceError, match="cannot read the kit's rule values"):
         wide_space.load_rules(path=tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("run, expected", [(1000, []), (1005, [("M2.e", 235)])])
+def test_metal2_run_of_mn_e_at_and_just_past_the_run(tmp_path, rules, run, expected):
+    path = write(tmp_path / "m2run.gds", [(0, 0, 395, 3000), (630, 0, 1025, run)], "Metal2")
+    assert found(path, rules) == expected
+
+
+@pytest.mark.parametrize("width, gap, run, expected", [
+    (305, 215, 2000, [("M1.e", 215)]),  # just wider than 0.3 um, just inside 0.22 um
+    (305, 220, 2000, []),  # at the space
+    (300, 215, 2000, []),  # not wider than 0.3 um; 0.215 um keeps M1.b
+    (305, 215, 1000, []),  # a run of exactly 1 um
+])
+def test_metal1_lines_of_m1_e(tmp_path, rules, width, gap, run, expected):
+    path = write(tmp_path / "m1.gds", [(0, 0, width, run), (width + gap, 0, 2 * width + gap, run)], "Metal1")
+    assert found(path, rules) == expected
+
+
+def test_layout_without_metal_cannot_be_checked(tmp_path, rules):
+    path = write(tmp_path / "poly.gds", [(0, 0, 1000, 1000)], "GatPoly")
+    with pytest.raises(WideSpaceError, match="no shape on the layers of M1.e"):
+        found(path, rules)
+    assert wide_space.main([str(path)]) == CANNOT_RUN

@@ -104,12 +104,14 @@ def violations(layout, cell, rules):
     """Every pair of edges of a rule's metal closer than its space, over a run longer than its run, with
     at least one edge on metal wider than its width."""
     found = []
+    drawn = False
     for rule in rules:
         index = layout.find_layer(*rule.layer)
         if index is None:
             continue
         metal = db.Region(cell.begin_shapes_rec(index))
         metal.merge()
+        drawn = drawn or not metal.is_empty()
         # a part survives shrinking by half the width only where the line is wider than the width
         wide = metal.sized(-(rule.width // 2)).sized(rule.width // 2)
         if wide.is_empty():
@@ -121,6 +123,8 @@ def violations(layout, cell, rules):
                 continue
             box = pair.bbox()
             found.append(Violation(rule, round(pair.distance()), (box.left, box.bottom, box.right, box.top)))
+    if not drawn:
+        raise WideSpaceError(f"{cell.name}: no shape on the layers of {', '.join(rule.name for rule in rules)}")
     return found
 
 
